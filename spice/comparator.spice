@@ -1,0 +1,45 @@
+.subckt comparator vdd vss inp vth_hi vth_lo out ibias
+
+* bias and tail
+xbias ibias ibias vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 32 nA in weak inversion, one square
+xtail tail ibias vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of xbias, 0.1 V to saturate
+
+* input pair, bulk on its own well at the tail
+xinput_ramp drain_ramp inp tail tail sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion keeps vsg near 0.3 V at 0.62 V input
+xinput_threshold drain_threshold select tail tail sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um2 sets the offset, small gate for low kickback
+
+* diode loads with cross-coupled feedback
+xload_ramp drain_ramp drain_ramp vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow and long, vgs clear of the leakage floor
+xload_threshold drain_threshold drain_threshold vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches xload_ramp
+xcross_ramp drain_ramp drain_threshold vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half the load, gain without a latch at 3 sigma
+xcross_threshold drain_threshold drain_ramp vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half the load, gain without a latch at 3 sigma
+
+* push-pull stage
+xpull_down stage drain_ramp vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small gate on the first-stage node
+xfold mirror drain_threshold vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as xpull_down
+xmirror mirror mirror vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small gate keeps the mirror pole fast
+xpull_up stage mirror vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ copy of xmirror
+
+* output inverters
+xstarve_n inverted stage vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small gate on stage
+xlimit limited ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4x bias, caps the crowbar current
+xstarve_p inverted stage limited vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small gate on stage
+xdrive_n out inverted vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives 20 fF and the switches
+xdrive_p out inverted vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives 20 fF and the switches
+
+* threshold select
+xselect_hi_n vth_hi inverted select vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size for low charge injection
+xselect_hi_p vth_hi out select vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size for low charge injection
+xselect_lo_n vth_lo out select vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size for low charge injection
+xselect_lo_p vth_lo inverted select vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size for low charge injection
+
+* wire loads
+xcw_tail tail vss cparasitic c=2f
+xcw_drain_ramp drain_ramp vss cparasitic c=1f
+xcw_drain_threshold drain_threshold vss cparasitic c=1f
+xcw_select select vss cparasitic c=2f
+xcw_mirror mirror vss cparasitic c=1f
+xcw_stage stage vss cparasitic c=1f
+xcw_limited limited vss cparasitic c=1f
+xcw_inverted inverted vss cparasitic c=2f
+.ends comparator

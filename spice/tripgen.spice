@@ -1,0 +1,78 @@
+.subckt tripgen vdd vss vth_lo vth_hi_r vth_hi_i diff trim2 trim1 trim0
+
+* lower threshold
+* long narrow diode in weak inversion, so vth_lo sits near the sink's cascode bias and moves with it
+xlo vth_lo vth_lo vss vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* window resistor r_h, i_h from the bias block enters at vth_hi_r
+* 8 x 174 um of 0.5 um rhigh, so v_h = 0.15 V at 32 nA in the typical model
+xrh1 vth_hi_r h1 vss rhigh w=0.5u l=174u
+xrh2 h1 h2 vss rhigh w=0.5u l=174u
+xrh3 h2 h3 vss rhigh w=0.5u l=174u
+xrh4 h3 h4 vss rhigh w=0.5u l=174u
+xrh5 h4 h5 vss rhigh w=0.5u l=174u
+xrh6 h5 h6 vss rhigh w=0.5u l=174u
+xrh7 h6 h7 vss rhigh w=0.5u l=174u
+xrh8 h7 vth_lo vss rhigh w=0.5u l=174u
+
+* compensation difference, i_r - i_i
+* the reference copy sources i_r into diff and the input copy sinks i_i, so this diode carries the
+* difference and turns off over range instead of reversing
+xcd diff diff vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* sink copy at the lower end of r_c, 1:1 with the diode
+* 0.3/20 um keeps vgs above 3 ut down to 1 nA at ff_hot, where a wider diode let the copies run ahead
+xcs vth_hi_r diff vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* fold copy into the pmos diode
+xcf fold diff vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pmos diode and source copy at the upper end of r_c, 1:1, same reason
+xpd fold fold vdd vdd sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xps vth_hi_i fold vdd vdd sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* trimmed r_c
+* r_c = (1 + trim) x 62 kohm in the model, 62 to 500 kohm, centred on 2 tau / C for the 0.62 us loop delay at typical
+xrc0 vth_hi_i c1 vss rhigh w=0.5u l=18u
+xrc1 c1 c2 vss rhigh w=0.5u l=18u
+xrc2a c2 c3 vss rhigh w=0.5u l=18u
+xrc2b c3 c4 vss rhigh w=0.5u l=18u
+xrc4a c4 c5 vss rhigh w=0.5u l=18u
+xrc4b c5 c6 vss rhigh w=0.5u l=18u
+xrc4c c6 c7 vss rhigh w=0.5u l=18u
+xrc4d c7 vth_hi_r vss rhigh w=0.5u l=18u
+
+* trim switches, a code bit of 0 shorts its segment
+* transmission gates, because at ss_cold neither device alone is well on at 0.5 V
+xs0n c1 trim0b c2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs0p c1 trim0x c2 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs1n c2 trim1b c4 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs1p c2 trim1x c4 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2n c4 trim2b vth_hi_r vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2p c4 trim2x vth_hi_r vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* trim input buffers
+xi0n trim0b trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi0p trim0b trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xj0n trim0x trim0b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xj0p trim0x trim0b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi1n trim1b trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi1p trim1b trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xj1n trim1x trim1b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xj1p trim1x trim1b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi2n trim2b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi2p trim2b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xj2n trim2x trim2b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xj2p trim2x trim2b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* threshold decoupling
+* 2 pF each holds a few fC of select-switch kick well below 1 mV
+xdlo vth_lo vss cap_cmim w=36.5u l=36.5u
+xdhr vth_hi_r vss cap_cmim w=36.5u l=36.5u
+xdhi vth_hi_i vss cap_cmim w=36.5u l=36.5u
+
+* wire loads
+xcw_lo vth_lo vss cparasitic c=20f
+xcw_hr vth_hi_r vss cparasitic c=20f
+xcw_hi vth_hi_i vss cparasitic c=20f
+xcw_diff diff vss cparasitic c=5f
+xcw_fold fold vss cparasitic c=3f
+
+.ends tripgen
