@@ -24,8 +24,8 @@ def analog_power(table, vdd, start, stop):
 
 def logic_power(f_cmp_i, f_cmp_r, f_clk):
     done = subprocess.run([sys.executable, os.path.join(decks.ROOT, "analysis", "logic_power.py"),
-                           "--f-cmp-i", repr(f_cmp_i), "--f-cmp-r", repr(f_cmp_r),
-                           "--f-clk", repr(f_clk)], capture_output=True, text=True, cwd=decks.ROOT)
+                           "--f-cmp-i", str(float(f_cmp_i)), "--f-cmp-r", str(float(f_cmp_r)),
+                           "--f-clk", str(float(f_clk))], capture_output=True, text=True, cwd=decks.ROOT)
     if done.returncode != 0:
         raise RuntimeError(f"logic_power failed: {done.stderr.strip()}")
     for line in done.stdout.splitlines():

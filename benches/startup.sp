@@ -24,6 +24,9 @@ cir iref 0 2p
 xdut vdd 0 iin iref trim2 trim1 trim0 park_i cmp_i cmp_r maznanocount
 
 .ic v(xdut.ramp_i)={rail*vdd} v(xdut.ramp_r)={rail*vdd}
+* a tighter current tolerance than the other benches, because the settling from the rails at ff_hot
+* otherwise stops with 'timestep too small' at iin or park_i
+.option abstol=1e-14
 .tran 10n 1.1m 0 200n
 
 .control

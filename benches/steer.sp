@@ -28,8 +28,8 @@ vparkp parkp 0 pulse(0 {vsupply} 85u 2n 2n 10u 200u)
 rpark parks park 1k
 
 * cells under test
-xsteer vdds 0 iin out dir park vcasn pcopy ncopy steer
-xbias vddb 0 ncopy vcasn ih icmp_i icmp_r bias
+xsteer vdds 0 iin out dir park pcopy ncopy steer
+xbias vddb 0 ncopy ih icmp_i icmp_r bias
 
 * ramp capacitor, sensed, and a hold switch opened after 1 us
 vsense out outc dc 0
@@ -112,7 +112,6 @@ let iddb = -i(vddb)*1e9
 let iddl = -i(vddl)*1e9
 let ih = v(ih)/14e6*1e9
 let vy = vs - v(xsteer.ypin)
-echo "vcasn = $&v(vcasn)"
 echo "pin_v = $&v(iin)"
 echo "ih_na = $&ih"
 echo "idd_na = $&idd"

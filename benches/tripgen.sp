@@ -34,6 +34,10 @@ let err = 100*(vc - ideal)/full
 let comp_full_mv = 1000*full
 let comp_error_pct = vecmax(abs(err[1,31]))
 let comp_over_mv = 1000*vecmin(vc[40,100])
-print comp_full_mv comp_error_pct comp_over_mv
+
+* r_h carries i_h alone, so the reference window holds at every input
+let vh = v(vth_hi_r) - v(vth_lo)
+let vh_shift_pct = 100*vecmax(abs(vh - vh[32]))/vh[32]
+print comp_full_mv comp_error_pct comp_over_mv vh_shift_pct
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias vdd vss irefc vcasn ih icmp_i icmp_r
+.subckt bias vdd vss irefc ih icmp_i icmp_r
 
 * reference stack
 xmpref yref irefc vdd vdd sg13_lv_pmos w=3u l=45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -15,11 +15,11 @@ xmcph ih irefc yh vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 * feed of the nmos stack
 xmpfeed yfeed irefc vdd vdd sg13_lv_pmos w=3u l=45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * matched to xmpref
-xmcpfeed vcasn irefc yfeed vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmcpfeed stack irefc yfeed vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * matched to xmcpref
 
 * nmos stack, a replica of the steering input stack under one more diode
-xmc2nst vcasn vcasn gst vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmc2nst stack stack gst vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * same device as the steering upper cascode
 xmnst xst gst vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * same device as the steering nmos mirror

@@ -2,10 +2,10 @@
 
 * steering cells, identical
 * the reference copies feed the bias tree and the compensation, the input's pmos copy ends in a dummy
-xsi vdd vss iin ramp_i cmp_i park_i vcasn spare diff steer
-xsr vdd vss iref ramp_r cmp_r vss vcasn diff irefc steer
+xsi vdd vss iin ramp_i cmp_i park_i spare diff steer
+xsr vdd vss iref ramp_r cmp_r vss diff irefc steer
 
-xbias vdd vss irefc vcasn vth_hi_r icmp_i icmp_r bias
+xbias vdd vss irefc vth_hi_r icmp_i icmp_r bias
 
 xcore vdd vss ramp_i ramp_r cmp_i cmp_r vth_hi_r diff trim2 trim1 trim0 icmp_i icmp_r core
 
@@ -16,7 +16,6 @@ xdum spare spare vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u 
 xcw_diff diff vss cparasitic c=20f
 xcw_irefc irefc vss cparasitic c=20f
 xcw_hr vth_hi_r vss cparasitic c=20f
-xcw_vcn vcasn vss cparasitic c=30f
 xcw_park park_i vss cparasitic c=10f
 
 .ends maznanocount

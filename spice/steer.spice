@@ -1,35 +1,39 @@
-.subckt steer vdd vss iin out dir park vcasn pcopy ncopy
+.subckt steer vdd vss iin out dir park pcopy ncopy
 
-* the mirror cascodes take their gates from the cell's own gate lines (iin, pgate), so every mirror
+* the mirror cascodes take their gates from the cell's own gate lines (gate_n, pgate), so every mirror
 * drain tracks the input stack at every current. a fixed cascode gate bends the nmos gain by percents
-* at 1 nA in this kit. vcasn only holds the far drains of the fold and the nmos copy.
+* at 1 nA in this kit. the pin holds the far drains of the fold and the nmos copy.
 
 * nmos input stack
-xmnin xin iin vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the pin diode sets the gate of the upper cascodes, one cascode drop above the mirror gate line,
+* so the cell biases itself from its own input and has no zero-current state
+xmc2in iin iin gate_n vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* matched to xmc2fold and xmc2ncopy
+xmnin xin gate_n vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 400 um2 for matching, narrow so the pin sits near 0.3 V at 32 nA
-xmcin iin iin xin vss sg13_lv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmcin gate_n gate_n xin vss sg13_lv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * ten times the mirror w/l, which puts xin near 0.1 V
 
 * sink leg
-xmnsink xsink iin vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnsink xsink gate_n vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * matched to xmnin
-xmcsink sinkd iin xsink vss sg13_lv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmcsink sinkd gate_n xsink vss sg13_lv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * matched to xmcin
 
 * fold into the pmos stack
-xmnfold xfold iin vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnfold xfold gate_n vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * matched to xmnin
-xmcfold wfold iin xfold vss sg13_lv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmcfold wfold gate_n xfold vss sg13_lv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * matched to xmcin
-xmc2fold pgate vcasn wfold vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmc2fold pgate iin wfold vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * holds wfold near the pin voltage, which pgate is far above
 
 * nmos copy
-xmncopy xncopy iin vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmncopy xncopy gate_n vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * same device as xmnin for an exact 1x
-xmcncopy wncopy iin xncopy vss sg13_lv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmcncopy wncopy gate_n xncopy vss sg13_lv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * matched to xmcin
-xmc2ncopy ncopy vcasn wncopy vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmc2ncopy ncopy iin wncopy vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * matched to xmc2fold
 
 * pmos input stack
@@ -87,6 +91,7 @@ xmlsrc2 srcb srcon vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p p
 
 * wire loads
 xcw_xin xin vss cparasitic c=3f
+xcw_gate_n gate_n vss cparasitic c=8f
 xcw_xsink xsink vss cparasitic c=3f
 xcw_xfold xfold vss cparasitic c=3f
 xcw_xncopy xncopy vss cparasitic c=3f

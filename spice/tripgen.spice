@@ -21,9 +21,13 @@ xrh8 h7 vth_lo vss rhigh w=0.5u l=174u
 xcd diff diff vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * sink copy at the lower end of r_c, 1:1 with the diode
 * 0.3/20 um keeps vgs above 3 ut down to 1 nA at ff_hot, where a wider diode let the copies run ahead
-xcs vth_hi_r diff vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcs sink diff vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* both copies cascoded from vth_hi_r, so their drains sit at the same voltage
+* without this the sink and the pmos source differed by 4 % and the difference moved v_h with the input
+xcsc vth_hi_r vth_hi_r sink vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * fold copy into the pmos diode
-xcf fold diff vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcf foldc diff vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcfc fold vth_hi_r foldc vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pmos diode and source copy at the upper end of r_c, 1:1, same reason
 xpd fold fold vdd vdd sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xps vth_hi_i fold vdd vdd sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -74,5 +78,7 @@ xcw_hr vth_hi_r vss cparasitic c=20f
 xcw_hi vth_hi_i vss cparasitic c=20f
 xcw_diff diff vss cparasitic c=5f
 xcw_fold fold vss cparasitic c=3f
+xcw_sink sink vss cparasitic c=1f
+xcw_foldc foldc vss cparasitic c=1f
 
 .ends tripgen

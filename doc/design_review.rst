@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan,
+and a second time later by reading the plan and the specification. Each finding below gives the
+failing case, its severity, the fix and the test or run that covers it. A covering run that does not
+exist yet is marked *not built* and stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The compensation current returned through R_H, so V_H grew as the input fell (0.6 V at 4 nA,
+       ``ss_cold``, 139 S/s), and over range the current reversed and both windows collapsed.
+     - high
+     - The compensation flows through R_c alone. The trip-point generator forms i_R - i_I in a diode
+       that turns off over range, sinks a copy at ``vth_hi_r`` and sources one at ``vth_hi_i``.
+     - Rows ``comp_linearity`` and ``comp_over_range`` (tripgen bench, every corner). The equality of
+       ``t_r_us`` at 4 and 28 nA is printed by the ``word_error`` runs, but no row compares the two
+       runs yet. Over-range runs at typical: ``make overrange`` (results/overrange.txt).
+   * - 2
+     - Each turning point costs 2 tau, so a period gains 4 tau and the condition is R_c C = 2 tau. The
+       rate margin ignored 4 tau and a late release.
+     - high
+     - Period T = 2 C V_H / i + 4 tau. The trim range of R_c is centred on the loop delay measured at
+       typical. The guaranteed conversion time is 2 T_REF + 2 T_R.
+     - The trim run (``make trim``) reports ``ratio_error_lsb`` for every code. ``rate_sps`` and
+       ``t_conv_us`` of every convert run.
+   * - 3
+     - The trim was chosen on a quantized code, and one typical trim left +0.64 LSB at ``ff_hot``.
+     - high
+     - The trim search minimizes the unquantized ``ratio_error_lsb``. The residual at the corners is
+       judged by the ``word_error`` row.
+     - pytest known-answer cases of the ratio extraction (tests/test_edges.py). ``ratio_error_lsb`` of
+       every convert run.
+   * - 4
+     - A complementary input stage compared the two thresholds in different pairs, so the window
+       carried the difference of two offsets (0.9 LSB 3 sigma).
+     - high
+     - One PMOS input pair compares both thresholds, and the comparator has no latch, so its offset
+       shifts the window without changing its width. MIM decoupling on the threshold nets.
+     - Row ``mismatch`` (16 samples at typical). Convert runs at 16 nA at every corner.
+   * - 5
+     - The eight-bit Gray counter wraps above 256 edges a window and returns an in-range code.
+     - high
+     - ``ovf`` is set in the ``cmp_r`` domain as soon as the running count reaches 32 and stays set
+       until the result is stored.
+     - Logic bench with 1000 input edges a window: *not built*. Convert run at 1 uA:
+       ``make overrange``. The control-only deck benches/ctrl_smoke.sp covers 270 and 1000 edges.
+   * - 6
+     - With V_H = 0.24 V the top of the window reached 0.83 V at ``ss_cold``, beyond the input range
+       of the comparator at 1.08 V.
+     - high
+     - V_H = 0.15 V with C = 3.7 pF. ``vth_lo`` is a narrow long NMOS diode.
+     - Every convert run prints the highest and lowest ramp voltage and the tail's source-drain
+       voltage at the highest point (``ramp_i_max_v``, ``tail_i_vsd_mv`` and the same for the
+       reference loop).
+   * - 7
+     - The control was budgeted at 20 nW, while its flip-flops and gates draw 75 to 90 nW.
+     - low
+     - Budgeted at 0.1 uW.
+     - Power bench (``power.logic_uw`` from the netlist mapped on sg13g2_stdcell).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A compensation leg made of a series pair of input and reference copies carries
+       i_I I_R / (i_I + I_R), which is I_R / 2 at full scale. Trimmed at 16 nA this passes every
+       test point and returns 29 at 31 nA.
+     - high
+     - A reference copy minus an input copy flows into a diode-connected mirror, which turns off
+       over range. Copies of that difference are sunk and sourced at the two ends of R_c.
+     - Rows ``comp_linearity`` (error from 1 to 31 nA at most 3 % of the compensation at zero input)
+       and ``comp_over_range``, every corner.
+   * - S2
+     - Test currents sit on code edges and the error was taken after the floor, so a part with 10 %
+       high gain passes at 16 nA and returns 18 at 16.5 nA.
+     - high
+     - ``abs_error_lsb`` is the larger of the absolute code error and ``|ratio_error_lsb|``, so the
+       limit of 1 LSB bounds the error for an input anywhere within a code.
+     - tests/test_edges.py (worst of the two errors, in both orders). Every convert row.
+   * - S3
+     - One ``cmp_r`` edge that both sampled the park and took the start snapshot could see the park
+       while the snapshot missed the count of the parking edge, which adds one count.
+     - high
+     - The park is sampled at one ``cmp_r`` edge, and the loop is released and the snapshot taken at
+       the next, so the counter has been still for a whole reference period.
+     - Fixed in rtl/ctrl.sv. The case needs an input edge about 100 ps before a reference edge with
+       unequal path delays, which neither the zero-delay RTL nor the cosimulation shows. A
+       gate-level case in the logic bench: *not built*.
+
+The timeout against a release in the same reference period, ``en`` toggled or reset during a
+conversion, the handshake at normal rates and the leakage of a parked capacitor were worked through
+in the first review and hold.
