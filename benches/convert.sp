@@ -5,12 +5,13 @@ maznanocount one conversion after power-up
 .include $ROOT/spice/maznanocount.spice
 
 * supply ramp and host inputs
+* reset is released after the thresholds and loops have settled from power-up
 vdd vdd 0 pwl(0 0 10u {vdd})
 vclk clk_s 0 pulse(0 {vdd} 0 2n 2n 15.257u 30.518u)
 rclk clk_s clk 1k
-vrst rst_s 0 pwl(0 0 40u 0 40.002u {vdd})
+vrst rst_s 0 pwl(0 0 300u 0 300.002u {vdd})
 rrst rst_s rst_n 1k
-ven en_s 0 pwl(0 0 20u 0 20.002u {vdd})
+ven en_s 0 pwl(0 0 280u 0 280.002u {vdd})
 ren en_s en 1k
 vt2 t2 0 {vdd*floor(trim/4)}
 vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}

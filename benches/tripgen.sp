@@ -10,7 +10,7 @@ rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
 * bench currents standing in for the bias and steering copies
-ih vdd vth_hi_r {iref}
+ih vdd vth_hi_r {4*iref}
 rih vth_hi_r 0 10g
 ir vdd diff {iref}
 ii diff 0 0

@@ -37,10 +37,47 @@ Time step collapse in the converter transient
   (1e-14 C) is coarse against the femtocoulomb charges of these nodes. ``chgtol=1e-16`` in the
   simulator options cured it at typical, with a converter run taking 3.5 CPU minutes.
 
+Bias tree stuck at zero current at ss_cold
+  The start-up bench at ``ss_cold`` showed no oscillation at all. ``irefc`` sat at the supply, so the
+  bias tree carried no current, ``vth_lo`` stayed at 0 V and both comparators were unbiased. The
+  steering cell's NMOS copy, which feeds the bias tree, had its upper cascode gated from ``vcasn``,
+  and ``vcasn`` was made by the bias tree from that same current, a loop with a zero-current state.
+  Each steering cell now stacks one more cascode diode on its pin and gates its upper cascodes from
+  the pin, so it biases itself from its own input current, and ``vcasn`` is gone. The pin sits one
+  cascode drop higher (0.33 V at 28 nA, ``ff_hot``).
+
+Compensation copies unequal
+  The compensation sink at ``vth_hi_r`` and the copy that feeds the PMOS source had their drains at
+  0.40 and 0.66 V, so they differed by 4 % (1.2 nA at typical) and the difference flowed through
+  R_H. V_H then moved by 3.9 % from 0 to 100 nA at typical and 7.4 % at ``ff_hot``. Both copies are
+  now cascoded from ``vth_hi_r``, which cuts the shift to 0.33 % and 0.72 %.
+
+Input loop locked to the reference near full scale
+  At ``ff_hot`` and 28 nA the converter returned 31, with 32 T_R / T_I = 32.0. The input loop ran at
+  the reference rate, pulled by the select-switch kicks (up to 4.7 fC at ``ff_hot``) that reached
+  ``vth_hi_i`` from ``vth_hi_r`` through R_c with only 2 pF on each threshold. With 8 pF on both upper
+  thresholds it returns 28 with a ratio error of +0.35 LSB. At 16 nA a second coupling remained
+  through the shared ``vth_lo``: the reference period alternated between 20.0 and 20.9 us in step
+  with the input loop. 21.6 pF on ``vth_lo`` removed the alternation.
+
+Thresholds settling too slowly
+  With 8 pF on the upper thresholds and 21.6 pF on ``vth_lo``, R_H of 4.7 Mohm and the diode's
+  1 Mohm gave time constants of 50 to 100 us, and at ``ss_cold`` the reference period was still
+  rising by 0.3 % a period 1.1 ms after the supply ramp. I_H was raised to four copies of I_R
+  (128 nA) and R_H cut to 1.17 Mohm, which keeps V_H at 0.15 V and divides every time constant of
+  the threshold nets by four, for about 0.12 uW. The ``vth_lo`` diode was widened to 0.6 um so that
+  ``vth_lo`` stays at 0.24 to 0.35 V over the corners.
+
+Conversion started before the thresholds settled
+  With the larger decoupling, R_H C on ``vth_hi_r`` is 35 to 47 us. A conversion started 40 us after
+  the supply ramp measured a reference period up to 22 % short, because the thresholds were still
+  rising. The convert bench releases ``rst_n`` at 300 us, after the start-up time.
+
 Trim range off centre
   With 140 kohm units the best code at typical was 1 of 0 to 7, because the loop delay came out at
   about 0.6 us rather than the 1.1 us the range was drawn for. The unit was reduced to 62 kohm, and
-  the trim search then chose code 4 with a ratio error of -0.01 LSB, in steps of about 0.1 LSB.
+  the trim search then chose code 4, with a ratio error of -0.025 LSB in the final design, in steps of
+  about 0.1 LSB.
 
 Cosimulation failures that print no error
   ngspice's vlnggen script exits with status 0 when Verilator fails, and d_cosim only warns when its

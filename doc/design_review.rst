@@ -47,7 +47,9 @@ First review
        carried the difference of two offsets (0.9 LSB 3 sigma).
      - high
      - One PMOS input pair compares both thresholds, and the comparator has no latch, so its offset
-       shifts the window without changing its width. MIM decoupling on the threshold nets.
+       shifts the window without changing its width. MIM decoupling on the threshold nets, 8 pF on
+       each upper threshold and 21.6 pF on the shared ``vth_lo``, sized from the comparator's
+       measured kick charge.
      - Row ``mismatch`` (16 samples at typical). Convert runs at 16 nA at every corner.
    * - 5
      - The eight-bit Gray counter wraps above 256 edges a window and returns an in-range code.
@@ -60,7 +62,8 @@ First review
      - With V_H = 0.24 V the top of the window reached 0.83 V at ``ss_cold``, beyond the input range
        of the comparator at 1.08 V.
      - high
-     - V_H = 0.15 V with C = 3.7 pF. ``vth_lo`` is a narrow long NMOS diode.
+     - V_H = 0.15 V with C = 3.7 pF. ``vth_lo`` is a long NMOS diode at I_H = 128 nA, 0.24 V at
+       ``ff_hot`` and 0.35 V at ``ss_cold`` in the tripgen bench.
      - Every convert run prints the highest and lowest ramp voltage and the tail's source-drain
        voltage at the highest point (``ramp_i_max_v``, ``tail_i_vsd_mv`` and the same for the
        reference loop).

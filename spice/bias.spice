@@ -6,10 +6,23 @@ xmpref yref irefc vdd vdd sg13_lv_pmos w=3u l=45u ng=1 as=1.02p ad=1.02p ps=6.68
 xmcpref irefc irefc yref vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * same device as the steering pmos cascode
 
-* trip-point current
-xmph yh irefc vdd vdd sg13_lv_pmos w=3u l=45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* trip-point current, four copies of i_r
+* 128 nA keeps r_h at 1.17 Mohm, so the decoupled thresholds settle in microseconds
+xmph1 yh1 irefc vdd vdd sg13_lv_pmos w=3u l=45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * matched to xmpref, i_h sets the window
-xmcph ih irefc yh vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmcph1 ih irefc yh1 vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* matched to xmcpref
+xmph2 yh2 irefc vdd vdd sg13_lv_pmos w=3u l=45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* matched to xmpref, i_h sets the window
+xmcph2 ih irefc yh2 vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* matched to xmcpref
+xmph3 yh3 irefc vdd vdd sg13_lv_pmos w=3u l=45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* matched to xmpref, i_h sets the window
+xmcph3 ih irefc yh3 vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* matched to xmcpref
+xmph4 yh4 irefc vdd vdd sg13_lv_pmos w=3u l=45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* matched to xmpref, i_h sets the window
+xmcph4 ih irefc yh4 vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * matched to xmcpref
 
 * feed of the nmos stack
@@ -38,7 +51,10 @@ xmccmpr icmp_r gst xcmpr vss sg13_lv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6
 
 * wire loads
 xcw_yref yref vss cparasitic c=2f
-xcw_yh yh vss cparasitic c=2f
+xcw_yh1 yh1 vss cparasitic c=2f
+xcw_yh2 yh2 vss cparasitic c=2f
+xcw_yh3 yh3 vss cparasitic c=2f
+xcw_yh4 yh4 vss cparasitic c=2f
 xcw_yfeed yfeed vss cparasitic c=2f
 xcw_xst xst vss cparasitic c=3f
 xcw_gst gst vss cparasitic c=5f

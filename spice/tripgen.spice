@@ -1,19 +1,19 @@
 .subckt tripgen vdd vss vth_lo vth_hi_r vth_hi_i diff trim2 trim1 trim0
 
 * lower threshold
-* long narrow diode in weak inversion, so vth_lo sits near the sink's cascode bias and moves with it
-xlo vth_lo vth_lo vss vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* long diode in weak inversion at i_h, 0.6 um wide so vth_lo stays near 0.3 V and the window top below 0.62 V at ss_cold
+xlo vth_lo vth_lo vss vss sg13_lv_nmos w=0.6u l=10u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * window resistor r_h, i_h from the bias block enters at vth_hi_r
-* 8 x 174 um of 0.5 um rhigh, so v_h = 0.15 V at 32 nA in the typical model
-xrh1 vth_hi_r h1 vss rhigh w=0.5u l=174u
-xrh2 h1 h2 vss rhigh w=0.5u l=174u
-xrh3 h2 h3 vss rhigh w=0.5u l=174u
-xrh4 h3 h4 vss rhigh w=0.5u l=174u
-xrh5 h4 h5 vss rhigh w=0.5u l=174u
-xrh6 h5 h6 vss rhigh w=0.5u l=174u
-xrh7 h6 h7 vss rhigh w=0.5u l=174u
-xrh8 h7 vth_lo vss rhigh w=0.5u l=174u
+* 8 x 43.5 um of 0.5 um rhigh, so v_h = 0.15 V at i_h = 128 nA in the typical model
+xrh1 vth_hi_r h1 vss rhigh w=0.5u l=43.5u
+xrh2 h1 h2 vss rhigh w=0.5u l=43.5u
+xrh3 h2 h3 vss rhigh w=0.5u l=43.5u
+xrh4 h3 h4 vss rhigh w=0.5u l=43.5u
+xrh5 h4 h5 vss rhigh w=0.5u l=43.5u
+xrh6 h5 h6 vss rhigh w=0.5u l=43.5u
+xrh7 h6 h7 vss rhigh w=0.5u l=43.5u
+xrh8 h7 vth_lo vss rhigh w=0.5u l=43.5u
 
 * compensation difference, i_r - i_i
 * the reference copy sources i_r into diff and the input copy sinks i_i, so this diode carries the
@@ -67,10 +67,13 @@ xj2n trim2x trim2b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xj2p trim2x trim2b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * threshold decoupling
-* 2 pF each holds a few fC of select-switch kick well below 1 mV
-xdlo vth_lo vss cap_cmim w=36.5u l=36.5u
-xdhr vth_hi_r vss cap_cmim w=36.5u l=36.5u
-xdhi vth_hi_i vss cap_cmim w=36.5u l=36.5u
+* the select switches kick up to 2.3 fC into vth_lo and 4.7 fC out of an upper threshold at ff_hot.
+* 2 pF let the reference kicks reach vth_hi_i through r_c and lock the input loop to the reference
+* near full scale, so the upper thresholds get 8 pF. the shared vth_lo gets 21.6 pF, because with
+* 5 pF the input loop's turning points still moved every other reference period by 0.87 us at ff_hot
+xdlo vth_lo vss cap_cmim w=120u l=120u
+xdhr vth_hi_r vss cap_cmim w=73u l=73u
+xdhi vth_hi_i vss cap_cmim w=73u l=73u
 
 * wire loads
 xcw_lo vth_lo vss cparasitic c=20f
