@@ -31,25 +31,34 @@ when R_c C = 2 tau. R_c is trimmed on `trim[2:0]` once at typical.
 
 ## Results
 
-Figures are from schematic runs (no layout yet) with junction areas and estimated wire loads, trim
-code 4, from the runs named in the last column. The full table of every row and corner is the
-report of the sign-off run, `build/signoff/maznanocount/spec/table.md`.
+Every figure below is from the schematic (no layout yet, junction areas and estimated wire loads),
+with trim code 4, made by one run of `signoff run signoff/maznanocount.toml` (the convert, power
+and startup benches and the 16-sample mismatch run). That run writes the full table of every row
+and corner to `build/signoff/maznanocount/spec/table.md`.
 
-| Figure | tt | ss_cold | ff_hot | Specification | Run |
-|---|---|---|---|---|---|
-| code at 4 / 16 / 28 nA | | | | 4 / 16 / 28, within 1 LSB | `signoff run`, convert |
-| abs_error_lsb at 16 nA | | | | at most 1 LSB | `signoff run`, convert |
-| ratio_error_lsb at 16 nA | | | | | `signoff run`, convert |
-| t_r_us at 16 nA | | | | | `signoff run`, convert |
-| rate_sps at 16 nA | | | | at least 225 S/s | `signoff run`, convert |
-| t_conv_us at 16 nA | | | | | `signoff run`, convert |
-| highest ramp / tail source-drain at 16 nA | | | | within the pair's range | `signoff run`, convert |
-| total power at 32 nA | | | | at most 1.3 uW | `signoff run`, power |
-| analog / logic power | | | | | `signoff run`, power |
-| start-up time | | | | at most 1000 us | `signoff run`, startup |
+| Figure | tt | ss_cold | ff_hot | Specification |
+|---|---|---|---|---|
+| code at 4 / 16 / 28 nA | 4 / 15 / 27 | 3 / 15 / 27 | 4 / 16 / 27 | within 1 LSB of 4 / 16 / 28 |
+| ratio_error_lsb at 4 / 16 / 28 nA | +0.006 / -0.025 / -0.049 | +0.000 / -0.012 / -0.027 | +0.170 / +0.127 / -0.188 | |
+| worst abs_error_lsb, 4 to 28 nA | 1 | 1 | 1 | at most 1 LSB |
+| t_r_us at 16 nA | 34.11 | 49.87 | 21.32 | |
+| least rate_sps, 4 to 28 nA | 444 | 304 | 707 | at least 225 S/s |
+| t_conv_us at 16 nA, reset release to first valid | 1317 | 1897 | 860 | |
+| highest input ramp / tail source-drain at 16 nA | 0.447 V / 649 mV | 0.553 V / 217 mV | 0.328 V / 936 mV | |
+| total power at 32 nA (analog + logic) | 0.904 uW (0.785 + 0.119) | | | at most 1.3 uW |
+| start-up time | 288 us | 331 us | 188 us | at most 1000 us |
+| ratio_error_lsb at 16 nA, 16 mismatch samples | -0.23 to +0.41 | | | word error at most 1 LSB |
 
-One converter transient (a conversion at 16 nA, typical, with the control cosimulated) takes
-3.5 CPU minutes on this machine, against a budget of 4.
+Every test point sits on a code edge, so an analog count a few hundredths below n reads n - 1 and
+gives an abs_error_lsb of exactly 1. ratio_error_lsb, taken before the floor, shows the margin.
+The model rows, the logic bench, the reset test and the flow are not built yet and stand in
+`signoff/pending`, so the last line of `signoff run` is SIGNOFF OPEN.
+
+One converter transient (the convert bench at 16 nA, typical, with the control cosimulated) took
+272 CPU seconds, 4.5 minutes, on this machine (ngspice timed alone, with the sign-off run's deck).
+The budget is 4 minutes. The 300 us of settling before reset accounts for most of the excess, and
+the item stands in `signoff/pending`. The whole `signoff run` took 31.5 minutes and 178 CPU minutes
+on 8 cores.
 
 ## Tools
 
