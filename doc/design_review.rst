@@ -24,9 +24,10 @@ First review
      - high
      - The compensation flows through R_c alone. The trip-point generator forms i_R - i_I in a diode
        that turns off over range, sinks a copy at ``vth_hi_r`` and sources one at ``vth_hi_i``.
-     - Rows ``comp_linearity`` and ``comp_over_range`` (tripgen bench, every corner). The equality of
-       ``t_r_us`` at 4 and 28 nA is printed by the ``word_error`` runs, but no row compares the two
-       runs yet. Over-range runs at typical: ``make overrange`` (results/overrange.txt).
+     - Rows ``comp_linearity``, ``comp_over_range`` and ``window_vs_input`` (tripgen bench, every
+       corner). ``t_r_us`` at 4 and 28 nA is printed by the ``word_error`` runs (34.11 and 34.09 us
+       at typical), but no row compares the two runs yet. Over-range runs at typical, ``make overrange`` (results/overrange.txt,
+       schematic): 100 nA and 1 uA return ``ovf``, zero input returns code 0 through the timeout.
    * - 2
      - Each turning point costs 2 tau, so a period gains 4 tau and the condition is R_c C = 2 tau. The
        rate margin ignored 4 tau and a late release.
@@ -56,8 +57,9 @@ First review
      - high
      - ``ovf`` is set in the ``cmp_r`` domain as soon as the running count reaches 32 and stays set
        until the result is stored.
-     - Logic bench with 1000 input edges a window: *not built*. Convert run at 1 uA:
-       ``make overrange``. The control-only deck benches/ctrl_smoke.sp covers 270 and 1000 edges.
+     - Logic bench with 1000 input edges a window: *not built*. Convert run at 1 uA
+       (``make overrange``, schematic, typical): ``ovf`` set, 360 input edges in the window.
+       The control-only deck benches/ctrl_smoke.sp covers 270 and 1000 edges.
    * - 6
      - With V_H = 0.24 V the top of the window reached 0.83 V at ``ss_cold``, beyond the input range
        of the comparator at 1.08 V.

@@ -44,7 +44,8 @@ xrc4c c6 c7 vss rhigh w=0.5u l=18u
 xrc4d c7 vth_hi_r vss rhigh w=0.5u l=18u
 
 * trim switches, a code bit of 0 shorts its segment
-* transmission gates, because at ss_cold neither device alone is well on at 0.5 V
+* transmission gates, because at ss_cold neither device alone is well on at 0.5 V.
+* 2 um wide for an on-resistance well below the 62 kohm unit, 0.13 um long because they never switch in use
 xs0n c1 trim0b c2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs0p c1 trim0x c2 vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xs1n c2 trim1b c4 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -53,6 +54,7 @@ xs2n c4 trim2b vth_hi_r vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 xs2p c4 trim2x vth_hi_r vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * trim input buffers
+* minimum-length inverters, 1:2 n to p, because the trim inputs are static
 xi0n trim0b trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xi0p trim0b trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xj0n trim0x trim0b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
