@@ -35,7 +35,10 @@ Time step collapse in the converter transient
   The transient stopped with 'timestep too small' at a few hundred microseconds, at a comparator
   transition, with ngspice naming the nodes ``iin`` and ``park_i``. The default charge tolerance
   (1e-14 C) is coarse against the femtocoulomb charges of these nodes. ``chgtol=1e-16`` in the
-  simulator options cured it at typical, with a converter run taking 3.5 CPU minutes.
+  simulator options cured the convert runs at every corner. The start-up deck, whose capacitors
+  begin at the rails, still stopped at ``ff_hot`` and ``ss_cold``, and of the option sets tried
+  only a current tolerance of 1e-14 A got through, at about five times the CPU time, so that deck
+  alone sets ``abstol=1e-14``.
 
 Bias tree stuck at zero current at ss_cold
   The start-up bench at ``ss_cold`` showed no oscillation at all. ``irefc`` sat at the supply, so the

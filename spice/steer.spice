@@ -10,7 +10,7 @@
 xmc2in iin iin gate_n vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * matched to xmc2fold and xmc2ncopy
 xmnin xin gate_n vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 400 um2 for matching, narrow so the pin sits near 0.3 V at 32 nA
+* 400 um2 for matching, narrow so the gate line sits near 0.3 V at 32 nA, the pin one cascode drop above
 xmcin gate_n gate_n xin vss sg13_lv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * ten times the mirror w/l, which puts xin near 0.1 V
 

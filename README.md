@@ -26,7 +26,7 @@ when R_c C = 2 tau. R_c is trimmed on `trim[2:0]` once at typical.
  iref --> [ steer (ref)  ] --ramp_r--+--[ comparator ]--cmp_r--+
                | ncopy (I_R)         |      ^ vth_hi_r, vth_lo
                v                    C_r
-           [ bias ] -- i_h to vth_hi_r, comparator bias, vcasn
+           [ bias ] -- i_h (4 x I_R) to vth_hi_r, comparator bias
 ```
 
 ## Results
