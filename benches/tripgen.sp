@@ -1,5 +1,6 @@
-tripgen compensation against input current
-.param iref=32n trim=4
+tripgen compensation against input current, fed by both steering cells
+.param iref=32n
+.include $ROOT/benches/trim_code.inc
 
 vdd vdd 0 {vdd}
 vt2 t2 0 {vdd*floor(trim/4)}
@@ -9,12 +10,26 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
-* bench currents standing in for the bias and steering copies
-ih vdd vth_hi_r {4*iref}
-rih vth_hi_r 0 10g
-ir vdd diff {iref}
-ii diff 0 0
-rdiff diff 0 10g
+* input and reference currents
+ii vdd iin 0
+rii iin 0 10g
+cii iin 0 2p
+ir vdd iref {iref}
+rir iref 0 10g
+cir iref 0 2p
+
+* both cells dumping, ramps held mid-window
+vramp ramp 0 0.37
+vdir dir 0 0
+vpark park 0 0
+xsi vdd 0 iin ramp dir park spare diff steer
+xsr vdd 0 iref ramp dir 0 diff irefc steer
+xdum spare spare 0 0 sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* bias with the comparator bias diodes as loads
+xbias vdd 0 irefc vth_hi_r icmp_i icmp_r bias
+xli icmp_i icmp_i vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlr icmp_r icmp_r vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 xtg vdd 0 vth_lo vth_hi_r vth_hi_i diff trim2 trim1 trim0 tripgen
 
@@ -39,5 +54,16 @@ let comp_over_mv = 1000*vecmin(vc[40,100])
 let vh = v(vth_hi_r) - v(vth_lo)
 let vh_shift_pct = 100*vecmax(abs(vh - vh[32]))/vh[32]
 print comp_full_mv comp_error_pct comp_over_mv vh_shift_pct
+set full = $&full
+
+* headroom of the input cell's nmos copy near full scale
+dc ii 1n 31.9n 0.1n
+let headroom = v(diff) - v(xsi.wncopy)
+let diff_headroom_mv = 1000*vecmin(headroom)
+let vc = v(vth_hi_i) - v(vth_hi_r)
+let ideal = $full*(1 - (vector(310)*0.1 + 1)/32)
+let err_fine = 100*(vc - ideal)/$full
+let comp_error_fine_pct = vecmax(abs(err_fine))
+print diff_headroom_mv comp_error_fine_pct
 .endc
 .end

@@ -9,8 +9,9 @@ xbias vdd vss irefc vth_hi_r icmp_i icmp_r bias
 
 xcore vdd vss ramp_i ramp_r cmp_i cmp_r vth_hi_r diff trim2 trim1 trim0 icmp_i icmp_r core
 
-* dummy load for the unused pmos copy, the same diode as its partner's load in tripgen
-xdum spare spare vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* dummy load for the unused pmos copy, the same level shift and diode as its partner's load in tripgen
+xdumls dumg vss spare spare sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdum dumg dumg vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire loads
 xcw_diff diff vss cparasitic c=20f

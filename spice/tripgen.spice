@@ -18,15 +18,19 @@ xrh8 h7 vth_lo vss rhigh w=0.5u l=43.5u
 * compensation difference, i_r - i_i
 * the reference copy sources i_r into diff and the input copy sinks i_i, so this diode carries the
 * difference and turns off over range instead of reversing
-xcd diff diff vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcd dgate dgate vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* level shift with its gate on vss, so diff sits one pmos v_sg above the mirror gate and the input
+* cell's nmos copy keeps its cascodes saturated to within about 2 nA of full scale at ff_hot.
+* 0.3/20 um holds diff below 0.6 V at ss_cold, where the reference cell's pmos copy still sources i_r
+xls dgate vss diff diff sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * sink copy at the lower end of r_c, 1:1 with the diode
 * 0.3/20 um keeps vgs above 3 ut down to 1 nA at ff_hot, where a wider diode let the copies run ahead
-xcs sink diff vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcs sink dgate vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * both copies cascoded from vth_hi_r, so their drains sit at the same voltage
 * without this the sink and the pmos source differed by 4 % and the difference moved v_h with the input
 xcsc vth_hi_r vth_hi_r sink vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * fold copy into the pmos diode
-xcf foldc diff vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcf foldc dgate vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcfc fold vth_hi_r foldc vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pmos diode and source copy at the upper end of r_c, 1:1, same reason
 xpd fold fold vdd vdd sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -73,7 +77,11 @@ xj2p trim2x trim2b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 * 2 pF let the reference kicks reach vth_hi_i through r_c and lock the input loop to the reference
 * near full scale, so the upper thresholds get 8 pF. the shared vth_lo gets 21.6 pF, because with
 * 5 pF the input loop's turning points still moved every other reference period by 0.87 us at ff_hot
-xdlo vth_lo vss cap_cmim w=120u l=120u
+* vth_lo carries four 60 um units, because the kit allows at most 5,625 um2 a mim device
+xdlo1 vth_lo vss cap_cmim w=60u l=60u
+xdlo2 vth_lo vss cap_cmim w=60u l=60u
+xdlo3 vth_lo vss cap_cmim w=60u l=60u
+xdlo4 vth_lo vss cap_cmim w=60u l=60u
 xdhr vth_hi_r vss cap_cmim w=73u l=73u
 xdhi vth_hi_i vss cap_cmim w=73u l=73u
 
