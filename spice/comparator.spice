@@ -33,13 +33,4 @@ xselect_hi_p vth_hi out select vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p a
 xselect_lo_n vth_lo out select vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size for low charge injection
 xselect_lo_p vth_lo inverted select vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size for low charge injection
 
-* wire loads
-xcw_tail tail vss cparasitic c=2f
-xcw_drain_ramp drain_ramp vss cparasitic c=1f
-xcw_drain_threshold drain_threshold vss cparasitic c=1f
-xcw_select select vss cparasitic c=2f
-xcw_mirror mirror vss cparasitic c=1f
-xcw_stage stage vss cparasitic c=1f
-xcw_limited limited vss cparasitic c=1f
-xcw_inverted inverted vss cparasitic c=2f
 .ends comparator

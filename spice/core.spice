@@ -17,10 +17,4 @@ xcrb ramp_r vss cap_cmim w=24u l=24u
 xcrc ramp_r vss cap_cmim w=24u l=24u
 xcrd ramp_r vss cap_cmim w=24u l=24u
 
-* wire loads
-xcw_ri ramp_i vss cparasitic c=30f
-xcw_rr ramp_r vss cparasitic c=30f
-xcw_ci cmp_i vss cparasitic c=10f
-xcw_cr cmp_r vss cparasitic c=10f
-
 .ends core

@@ -85,13 +85,4 @@ xdlo4 vth_lo vss cap_cmim w=60u l=60u
 xdhr vth_hi_r vss cap_cmim w=73u l=73u
 xdhi vth_hi_i vss cap_cmim w=73u l=73u
 
-* wire loads
-xcw_lo vth_lo vss cparasitic c=20f
-xcw_hr vth_hi_r vss cparasitic c=20f
-xcw_hi vth_hi_i vss cparasitic c=20f
-xcw_diff diff vss cparasitic c=5f
-xcw_fold fold vss cparasitic c=3f
-xcw_sink sink vss cparasitic c=1f
-xcw_foldc foldc vss cparasitic c=1f
-
 .ends tripgen
