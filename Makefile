@@ -6,7 +6,7 @@ SIGNOFF_SIM := signoff sim signoff/maznanocount.toml
 
 .PHONY: all demo test pytest signoff trim overrange clean
 
-all: cosim
+all: cosim layout
 
 include mk/*.mk
 

@@ -1,7 +1,6 @@
 maznanocount one conversion after power-up
 .param iin=16n iref=32n
 .include $ROOT/benches/trim_code.inc
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/maznanocount.spice
 
 * supply ramp and host inputs
@@ -43,7 +42,8 @@ about [park_d valid_d ovf_d code4_d code3_d code2_d code1_d code0_d] [park_i val
 
 .control
 set num_threads=1
-save cmp_i cmp_r park_i valid rst_n ovf code0 code1 code2 code3 code4 xdut.ramp_i xdut.ramp_r xdut.xcore.xci.tail xdut.xcore.xcr.tail vdd#branch
+* the core runs from its flat extraction, so its inner nets are named xci_tail, not xci.tail
+save cmp_i cmp_r park_i valid rst_n ovf code0 code1 code2 code3 code4 xdut.ramp_i xdut.ramp_r xdut.xcore.xci_tail xdut.xcore.xcr_tail vdd#branch
 
 * run to the end of the first valid pulse
 stop when v(valid) > 0.5
@@ -54,8 +54,8 @@ resume
 
 let ramp_i = v(xdut.ramp_i)
 let ramp_r = v(xdut.ramp_r)
-let tail_i = v(xdut.xcore.xci.tail)
-let tail_r = v(xdut.xcore.xcr.tail)
+let tail_i = v(xdut.xcore.xci_tail)
+let tail_r = v(xdut.xcore.xcr_tail)
 let i_vdd = -vdd#branch
 set wr_singlescale
 set wr_vecnames

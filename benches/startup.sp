@@ -1,7 +1,6 @@
 maznanocount start-up from a supply ramp, capacitors at each rail
 .param iin=16n iref=32n rail=0
 .include $ROOT/benches/trim_code.inc
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/maznanocount.spice
 
 vdd vdd 0 pwl(0 0 10u {vdd})

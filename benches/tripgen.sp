@@ -1,6 +1,7 @@
 tripgen compensation against input current, fed by both steering cells
 .param iref=32n
 .include $ROOT/benches/trim_code.inc
+.include $ROOT/spice/tripgen.spice
 
 vdd vdd 0 {vdd}
 vt2 t2 0 {vdd*floor(trim/4)}
