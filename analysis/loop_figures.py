@@ -5,20 +5,23 @@ import sys
 
 import numpy as np
 
-from analysis.edges import FULL_SCALE, WaveformError, crossings, read_table, steady_start
+from analysis.edges import FULL_SCALE, WaveformError, crossings, read_table
 
 IREF = 32e-9
 LEAST_PERIODS = 3
 
+# the loops start within 331 us at ss_cold; at ff_hot their turning points pull each other by
+# about 1 % from period to period, so the mean is taken over every whole period after settling
+SETTLED = 350e-6
+
 
 def settled_period(time, value, level, name):
-    """Mean period of the rising edges from the point where the loop runs steadily."""
+    """Mean period of the rising edges after the thresholds have settled."""
     edges = crossings(time, value, level)
-    start = steady_start(edges, settled=LEAST_PERIODS)
-    if start is None:
-        raise WaveformError(f"{name} has fewer than {LEAST_PERIODS} steady periods")
-    steady = edges[edges >= start]
-    return float((steady[-1] - steady[0]) / (len(steady) - 1)), len(steady) - 1
+    edges = edges[edges >= SETTLED]
+    if len(edges) < LEAST_PERIODS + 1:
+        raise WaveformError(f"{name} has fewer than {LEAST_PERIODS} periods after {SETTLED * 1e6:g} us")
+    return float((edges[-1] - edges[0]) / (len(edges) - 1)), len(edges) - 1
 
 
 def figures(table, vdd, iin, iref=IREF):

@@ -22,8 +22,8 @@ cir iref 0 2p
 
 xdut vdd 0 iin iref trim2 trim1 trim0 park_i cmp_i cmp_r maznanocount
 
-* the thresholds settle within about 330 us at ss_cold, which leaves four input periods there
-.tran 10n 800u 0 200n
+* the thresholds settle within about 330 us at ss_cold, and 500 us more hold four input periods there
+.tran 10n 850u 0 200n
 
 .control
 set num_threads=1

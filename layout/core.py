@@ -27,8 +27,8 @@ DECAP_PITCH = 80.0
 # channel tracks from the nmos row upwards
 # comparator and tripgen nets share the local tracks, because their spans never overlap
 GLOBAL_TRACKS = ["vss", "vth_hi", "vdd", "vth_lo"]
-COMPARATOR_TRACKS = ["select", "ibias", "tail", "drain_ramp", "drain_threshold", "mirror", "stage",
-                     "limited", "inverted", "out"]
+COMPARATOR_TRACKS = ["select", "drain_ramp", "ibias", "tail", "limited", "drain_threshold", "mirror", "stage",
+                     "inverted", "out"]
 TRIPGEN_TRACKS = ["diff", "dgate", "sink", "foldc", "fold", "c1", "c2", "c4",
                   "trim0", "trim0b", "trim0x", "trim1", "trim1b", "trim1x", "trim2", "trim2b", "trim2x"]
 COMPARATOR_PORTS = {"inp": "ramp", "vth_hi": "vth_hi", "out": "cmp", "ibias": "ibias"}
@@ -181,15 +181,22 @@ class Channel:
         section, _, local = net.partition(".")
         tracks = COMPARATOR_TRACKS if section in ("ci", "cr") else TRIPGEN_TRACKS
         if local not in tracks:
-            raise SystemExit(f"core.py: net {net} has no channel track")
+            raise KeyError(f"net {net} has no channel track")
         return len(GLOBAL_TRACKS) + tracks.index(local)
+
+    def known(self, net):
+        try:
+            self.track(net)
+        except KeyError:
+            return False
+        return True
 
     def y(self, net):
         return self.track(net) * PITCH
 
     @staticmethod
-    def height():
-        return (len(GLOBAL_TRACKS) + max(len(COMPARATOR_TRACKS), len(TRIPGEN_TRACKS)) - 1) * PITCH
+    def height(local_tracks):
+        return (len(GLOBAL_TRACKS) + len(local_tracks) - 1) * PITCH
 
     def clashes(self, level, x, y0, y1, spacing=0.7):
         low, high = min(y0, y1), max(y0, y1)
@@ -225,8 +232,10 @@ class Row:
 
     def mos_geometry(self, device):
         kind = "pmos" if device["model"].endswith("pmos") else "nmos"
-        params = {"w": device["params"]["w"], "l": device["params"]["l"],
-                  "ng": int(device["params"].get("ng", 1))}
+        params = {"w": device["params"]["w"], "l": device["params"]["l"], "ng": int(device["params"].get("ng", 1))}
+        # the rows reach one source and one drain strip, so split fingers into instances instead
+        if params["ng"] != 1:
+            raise SystemExit(f"core.py: {params['ng']} fingers are not drawn, one instance per finger")
         shapes = self.pcells.get(kind, params)
         strips = pieces(shapes, METAL[1])
         active = bounds(shapes, ACTIV)
@@ -303,7 +312,7 @@ class Row:
             x = left + body[2] + 1.1
         for index, (xc, bottom, top, y_top) in enumerate(ends):
             d.box(METAL[1], xc, self.y(0.15), 0.31)
-            if self.channel_net(bottom):
+            if self.channel.known(bottom):
                 d.via(1, xc, self.y(0.15))
                 d.box(METAL[2], xc, self.y(0.15), 0.3)
                 self.channel.connect(d, 2, bottom, xc, self.y(0.15))
@@ -314,20 +323,13 @@ class Row:
                     d.rect(METAL[1], xc, self.y(0.15 - 0.13), after[0], self.y(0.15 + 0.13))
                 if after[2] == top:
                     d.rect(METAL[1], xc, self.y(y_top - 0.13), after[0], self.y(y_top + 0.13))
-                    if self.channel_net(top):
+                    if self.channel.known(top):
                         xm = (xc + after[0]) / 2
                         d.box(METAL[1], xm, self.y(y_top), 0.31)
                         d.via(1, xm, self.y(y_top))
                         d.box(METAL[2], xm, self.y(y_top), 0.3)
                         self.channel.connect(d, 2, top, xm, self.y(y_top))
         return x - 1.1, max(end[3] for end in ends) + 0.5
-
-    def channel_net(self, net):
-        try:
-            self.channel.track(net)
-            return True
-        except SystemExit:
-            return False
 
     def taps(self, x0, x1, nwell):
         """Well or substrate tap strips on the far side, each tied to its track at its left end."""
@@ -364,10 +366,13 @@ def tripgen_rename(net):
     return net if net in ("vdd", "vss", "vth_lo", "vth_hi_i", "vth_hi_r") else f"tg.{net}"
 
 
-def upper_rows(pcells, channel, comparator, tripgen, c_start, t_start, base):
+def upper_rows(pcells, channel, comparator, tripgen, c_start, t_start):
+    # each section's upper row sits just above its own tracks, to keep the comparator's columns short
+    base = Channel.height(COMPARATOR_TRACKS) + ROW_CLEARANCE
     c_upper = Row(pcells, channel, 1, base, "comparator")
     end = c_upper.group(c_start, comparator, COMPARATOR_UPPER[0], comparator_rename, "vdd")
     c_end = c_upper.group(end + WELL_GAP, comparator, COMPARATOR_UPPER[1], comparator_rename, "ci.tail")
+    base = Channel.height(TRIPGEN_TRACKS) + ROW_CLEARANCE
     t_upper = Row(pcells, channel, 1, base, "tripgen")
     end = t_upper.group(t_start, tripgen, TRIPGEN_LEFT[0], tripgen_rename)
     end = t_upper.group(end + WELL_GAP, tripgen, TRIPGEN_LEFT[1], tripgen_rename)
@@ -378,7 +383,7 @@ def upper_rows(pcells, channel, comparator, tripgen, c_start, t_start, base):
     c_upper.far = t_upper.far = far
     top = c_upper.taps(0, 0, True)
     t_upper.taps(0, 0, True)
-    return c_upper, t_upper, c_end, t_end, top, max(r_top, h_top)
+    return c_upper, t_upper, c_end, t_end, top, base + max(r_top, h_top)
 
 
 def lower_rows(pcells, channel, comparator, tripgen, c_start, t_start, base):
@@ -402,12 +407,11 @@ def build():
     tripgen_devices = read_subckt(os.path.join(ROOT, "spice", "tripgen.spice"), "tripgen")
     core_devices = read_subckt(os.path.join(ROOT, "spice", "core.spice"), "core")
     pcells = Pcells()
-    upper_base = Channel.height() + ROW_CLEARANCE
     lower_base = -ROW_CLEARANCE
 
     # widths first, then the real placement about the axis
     dry = Channel()
-    _, _, c_end, t_end, _, _ = upper_rows(pcells, dry, comparator_devices, tripgen_devices, 0.0, 0.0, upper_base)
+    _, _, c_end, t_end, _, _ = upper_rows(pcells, dry, comparator_devices, tripgen_devices, 0.0, 0.0)
     _, _, c_lower_end, t_lower_end = lower_rows(pcells, dry, comparator_devices, tripgen_devices, 0.0, 0.0,
                                                 lower_base)
     tripgen_width = max(t_end, t_lower_end) + 1.0
@@ -416,9 +420,12 @@ def build():
     middle = -tripgen_width / 2
     c_start = middle - SECTION_GAP - comparator_width
     c_upper, t_upper, _, _, upper_top, resistor_top = upper_rows(
-        pcells, channel, comparator_devices, tripgen_devices, c_start, middle, upper_base)
-    c_lower, t_lower, _, _ = lower_rows(pcells, channel, comparator_devices, tripgen_devices, c_start, middle,
-                                        lower_base)
+        pcells, channel, comparator_devices, tripgen_devices, c_start, middle)
+
+    # the nmos row ends under the input pair, so the first-stage nets stay short
+    c_lower_start = c_start + max(0.0, c_end - c_lower_end)
+    c_lower, t_lower, _, _ = lower_rows(pcells, channel, comparator_devices, tripgen_devices, c_lower_start,
+                                        middle, lower_base)
     band_left, band_right = c_start - 4.0, -c_start + 4.0
     lower_bottom = t_lower.taps(band_left + 1.0, band_right - 1.0, False)
 
@@ -444,7 +451,7 @@ def build():
 
     # ramp capacitors: two 2 x 2 arrays side by side, a vss column between them and a dummy ring
     unit = microns(core_devices["xcia"]["params"]["w"])
-    array_bottom = max(upper_top, upper_base + resistor_top) + 6.0
+    array_bottom = max(upper_top, resistor_top) + 6.0
     row_y = [array_bottom + UNIT_PITCH / 2 + r * UNIT_PITCH for r in range(4)]
     col_x = [(c - 3) * UNIT_PITCH for c in range(7)]
     for c, xc in enumerate(col_x):

@@ -43,7 +43,7 @@ def test_settling_periods_are_left_out():
 
 
 def test_too_few_steady_periods_fail():
-    with pytest.raises(WaveformError, match="steady"):
+    with pytest.raises(WaveformError, match="fewer than 3 periods"):
         loop_figures.figures(free_run(34e-6, 150e-6, stop=700e-6), synthetic.VDD, 16e-9)
 
 
