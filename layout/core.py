@@ -86,6 +86,10 @@ def read_subckt(path, name):
     return devices
 
 
+def grid(value):
+    return round(value * 100) / 100
+
+
 def microns(value):
     return float(value[:-1]) if value.endswith("u") else float(value) * 1e6
 
@@ -417,13 +421,13 @@ def build():
     tripgen_width = max(t_end, t_lower_end) + 1.0
     comparator_width = max(c_end, c_lower_end) + 1.0
     channel = Channel()
-    middle = -tripgen_width / 2
-    c_start = middle - SECTION_GAP - comparator_width
+    middle = grid(-tripgen_width / 2)
+    c_start = grid(middle - SECTION_GAP - comparator_width)
     c_upper, t_upper, _, _, upper_top, resistor_top = upper_rows(
         pcells, channel, comparator_devices, tripgen_devices, c_start, middle)
 
     # the nmos row ends under the input pair, so the first-stage nets stay short
-    c_lower_start = c_start + max(0.0, c_end - c_lower_end)
+    c_lower_start = grid(c_start + max(0.0, c_end - c_lower_end))
     c_lower, t_lower, _, _ = lower_rows(pcells, channel, comparator_devices, tripgen_devices, c_lower_start,
                                         middle, lower_base)
     band_left, band_right = c_start - 4.0, -c_start + 4.0
@@ -512,10 +516,10 @@ def build():
         xc, yc, size = centres[name]
         span = channel.taps[net]
         lo, hi = max(min(span), xc - size / 2 + 2.0), min(max(span), xc + size / 2 - 2.0)
-        target = (lo + hi) / 2
+        target = grid((lo + hi) / 2)
         y = channel.y(net)
         for step in range(2000):
-            x = target + (step // 2) * 0.1 * (1 if step % 2 else -1)
+            x = grid(target + (step // 2) * 0.1 * (1 if step % 2 else -1))
             if lo <= x <= hi and not channel.clashes(4, x, y - 0.4, y + 0.4, spacing=1.0):
                 break
         else:
