@@ -35,33 +35,33 @@ xtg vdd 0 vth_lo vth_hi_r vth_hi_i diff trim2 trim1 trim0 tripgen
 
 .control
 set num_threads=1
-op
-let vth_lo_v = v(vth_lo)
-let v_h_mv = 1000*(v(vth_hi_r) - v(vth_lo))
-print vth_lo_v v_h_mv
 
-* sweep in 1 nA steps, so the index is the input in nA
-dc ii 0 100n 1n
+* swept downwards to 1 pA, so index k is an input of 100 - k nA. at exactly zero the input cell's
+* nodes float and the operating point lands on a false solution with v_h 16 % low at tt, while a
+* transient from power-up at zero input agrees with the 1 pA point
+dc ii 100.001n 0.001n -1n
 let vc = v(vth_hi_i) - v(vth_hi_r)
-let full = vc[0]
-let ideal = full*(1 - vector(101)/32)
+let full = vc[100]
+let ideal = full*(1 - (100 - vector(101))/32)
 let err = 100*(vc - ideal)/full
 let comp_full_mv = 1000*full
-let comp_error_pct = vecmax(abs(err[1,31]))
-let comp_over_mv = 1000*vecmin(vc[40,100])
+let comp_error_pct = vecmax(abs(err[69,99]))
+let comp_over_mv = 1000*vecmin(vc[0,60])
 
 * r_h carries i_h alone, so the reference window holds at every input
 let vh = v(vth_hi_r) - v(vth_lo)
-let vh_shift_pct = 100*vecmax(abs(vh - vh[32]))/vh[32]
-print comp_full_mv comp_error_pct comp_over_mv vh_shift_pct
+let vh_shift_pct = 100*vecmax(abs(vh - vh[68]))/vh[68]
+let vth_lo_v = v(vth_lo)[68]
+let v_h_mv = 1000*vh[68]
+print vth_lo_v v_h_mv comp_full_mv comp_error_pct comp_over_mv vh_shift_pct
 set full = $&full
 
 * headroom of the input cell's nmos copy near full scale
-dc ii 1n 31.9n 0.1n
+dc ii 31.9n 1n -0.1n
 let headroom = v(diff) - v(xsi.wncopy)
 let diff_headroom_mv = 1000*vecmin(headroom)
 let vc = v(vth_hi_i) - v(vth_hi_r)
-let ideal = $full*(1 - (vector(310)*0.1 + 1)/32)
+let ideal = $full*(1 - (31.9 - 0.1*vector(310))/32)
 let err_fine = 100*(vc - ideal)/$full
 let comp_error_fine_pct = vecmax(abs(err_fine))
 print diff_headroom_mv comp_error_fine_pct
