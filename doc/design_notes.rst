@@ -86,3 +86,33 @@ Cosimulation failures that print no error
   ngspice's vlnggen script exits with status 0 when Verilator fails, and d_cosim only warns when its
   library cannot be loaded, leaving its outputs low. The make rule deletes the old library and tests
   that a new one exists, and the convert extraction fails when no ``valid`` pulse is found.
+
+Compensation running short near full scale
+  At ``ff_hot`` the error ran from +0.19 LSB at 9.7 nA to -0.38 LSB at 31.5 nA (convert bench,
+  schematic). ``diff`` sat one V_GS of the 0.3/20 um difference diode above ``vss``, 0.1 to 0.15 V at
+  a few nanoamps, while the input cell's NMOS copy has its upper cascode gated from the pin, which
+  holds ``wncopy`` near 0.2 V. Near full scale the copy left saturation and sank less than i_I, and
+  the diode carried the shortfall as extra compensation. The tripgen bench, then fed from an ideal
+  sink, could not see it. Fed from both steering cells it gave a compensation error of 17 % of full
+  compensation at ``ff_hot`` with 1.1 mV between ``diff`` and ``wncopy``. A PMOS level shift (0.3/20 um,
+  gate on ``vss``) now sits between ``diff`` and the diode, so ``diff`` is one PMOS V_SG above the
+  mirror gate. The error fell to 1.9 % at ``ff_hot`` (0.6 % at typical), and the convert bench gives
+  -0.009 LSB at 31.5 nA and +0.087 LSB at 31.9 nA at ``ff_hot``. A wider shift (0.15/40 um) lifted
+  ``diff`` to 0.76 V at ``ss_cold`` with zero input, where the reference cell's PMOS copy left
+  saturation and the full compensation fell by a quarter, so it was not kept. The input cell's spare
+  PMOS copy ends in the same level shift and diode.
+
+False operating point at zero input
+  The tripgen bench swept upwards from zero input reported V_H 16 % low and the compensation 30 % low
+  at typical. At exactly zero input the input cell carries no current, its nodes float, the
+  operating point fails gmin and source stepping, and ngspice's transient operating point lands on a
+  false solution. A transient from power-up at zero input gives V_H = 141.35 mV, the same as the
+  sweep at 1 pA. The bench now sweeps downwards from 100 nA to 1 pA.
+
+Convergence message at the first stop
+  Every convert log holds "doAnalyses: Too many iterations without convergence" just after the
+  ``stop when v(valid) > 0.5`` condition is met. The same deck at typical, 16 nA, run straight to
+  1.66 ms without the stop (past the rise and fall of ``valid`` at 1617 and 1648 us), printed no
+  convergence message, and its ratio error agreed with the stopped run to every printed digit
+  (-0.025386 LSB). The message is printed for the interrupted analysis and the first run ends on the
+  stop condition, so the deck was left as it is.
