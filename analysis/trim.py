@@ -27,7 +27,9 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    # TRIM_JOBS caps the parallel runs on a shared machine
+    workers = int(os.environ.get("TRIM_JOBS", os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         errors = list(pool.map(lambda code: ratio_error(code, header, netlist, folder, vdd), CODES))
 
     best = min(CODES, key=lambda code: abs(errors[code]))

@@ -1,6 +1,8 @@
 maznanocount both relaxation loops running freely, input loop never parked
 .param iin=16n iref=32n
 .include $ROOT/benches/trim_code.inc
+.include $ROOT/spice/steer.spice
+.include $ROOT/spice/bias.spice
 .include $ROOT/spice/maznanocount.spice
 
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -21,6 +23,10 @@ rir iref 0 10g
 cir iref 0 2p
 
 xdut vdd 0 iin iref trim2 trim1 trim0 park_i cmp_i cmp_r maznanocount
+
+* the tighter current tolerance of the startup bench, because park_i held through 1 kohm otherwise
+* stops with 'timestep too small' at ss_cold
+.option abstol=1e-14
 
 * the thresholds settle within about 330 us at ss_cold, and 500 us more hold four input periods there
 .tran 10n 850u 0 200n
