@@ -219,9 +219,8 @@ class Channel:
 class Row:
     """Devices side by side above (sign 1) or below (sign -1) the channel, gates reached from the far side."""
 
-    def __init__(self, pcells, channel, sign, base, name):
+    def __init__(self, pcells, channel, sign, base):
         self.pcells, self.channel, self.sign, self.base = pcells, channel, sign, base
-        self.name = name
         self.drawing = Drawing()
         self.far = 0.0
         self.spans = []
@@ -373,11 +372,11 @@ def tripgen_rename(net):
 def upper_rows(pcells, channel, comparator, tripgen, c_start, t_start):
     # each section's upper row sits just above its own tracks, to keep the comparator's columns short
     base = Channel.height(COMPARATOR_TRACKS) + ROW_CLEARANCE
-    c_upper = Row(pcells, channel, 1, base, "comparator")
+    c_upper = Row(pcells, channel, 1, base)
     end = c_upper.group(c_start, comparator, COMPARATOR_UPPER[0], comparator_rename, "vdd")
     c_end = c_upper.group(end + WELL_GAP, comparator, COMPARATOR_UPPER[1], comparator_rename, "ci.tail")
     base = Channel.height(TRIPGEN_TRACKS) + ROW_CLEARANCE
-    t_upper = Row(pcells, channel, 1, base, "tripgen")
+    t_upper = Row(pcells, channel, 1, base)
     end = t_upper.group(t_start, tripgen, TRIPGEN_LEFT[0], tripgen_rename)
     end = t_upper.group(end + WELL_GAP, tripgen, TRIPGEN_LEFT[1], tripgen_rename)
     end, r_top = t_upper.resistors(end + 3.0, tripgen, TRIPGEN_RESISTORS[0], tripgen_rename)
@@ -391,9 +390,9 @@ def upper_rows(pcells, channel, comparator, tripgen, c_start, t_start):
 
 
 def lower_rows(pcells, channel, comparator, tripgen, c_start, t_start, base):
-    c_lower = Row(pcells, channel, -1, base, "comparator")
+    c_lower = Row(pcells, channel, -1, base)
     c_end = c_lower.group(c_start, comparator, COMPARATOR_LOWER, comparator_rename, "vss", shift=True)
-    t_lower = Row(pcells, channel, -1, base, "tripgen")
+    t_lower = Row(pcells, channel, -1, base)
     t_end = t_lower.group(t_start, tripgen, TRIPGEN_LOWER, tripgen_rename, shift=True)
     c_lower.far = t_lower.far = max(c_lower.far, t_lower.far)
     return c_lower, t_lower, c_end, t_end
