@@ -343,7 +343,7 @@ class Row:
             s0, s1 = (start - 1.2, end + 0.2) if nwell else (start, end)
             d.rect(ACTIV, s0, self.y(y0), s1, self.y(y0 + 0.5))
             d.rect(METAL[1], s0, self.y(y0 + 0.05), s1, self.y(y0 + 0.45))
-            for k in range(int((s1 - s0 - 0.34) / 0.5) + 1):
+            for k in range(int((s1 - s0 - 0.5) / 0.5) + 1):
                 d.box(CONT, s0 + 0.25 + k * 0.5, self.y(y0 + 0.25), 0.16)
             if nwell:
                 d.rect(NWELL, s0 - 0.4, self.y(-0.45), s1 + 0.4, self.y(y0 + 0.9))
@@ -504,8 +504,11 @@ def build():
         xc, yc = c * DECAP_PITCH, decap_top - DECAP_PITCH / 2 - r * DECAP_PITCH
         mim(top, pcells, xc, yc, size)
         centres[name] = (xc, yc, size)
-    edge = max(-band_left, 1.5 * DECAP_PITCH) + 1.0
+    # the plane covers the units only, and a 3 um strip carries vss to the ends of the band, because
+    # metal5 wider than 30 um off the mim needs slits
+    edge = 1.5 * DECAP_PITCH + 1.0
     top.rect(METAL[5], -edge, decap_top + 2.0, edge, decap_top - 2 * DECAP_PITCH + 2.0)
+    top.rect(METAL[5], band_left - 1.0, decap_top + 2.0, band_right + 1.0, decap_top - 1.0)
     for a, b in (("xdlo1", "xdlo3"), ("xdlo2", "xdlo3"), ("xdlo3", "xdlo4")):
         (xa, ya, _), (xb, yb, _) = centres[a], centres[b]
         top.rect(METAL[6], xa - 10.0, ya - 10.0, xb + 10.0, yb + 10.0)
