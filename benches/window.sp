@@ -26,6 +26,10 @@ vlevel level 0 pwl(0 {low*1e9} {t_step} {low*1e9} {t_step + 2u} {high*1e9})
 
 xdut vdd 0 iin iref trim2 trim1 trim0 park_i cmp_i cmp_r maznanocount
 
+* the tighter current tolerance of the startup bench, because park_i held through 1 kohm otherwise
+* stops with 'timestep too small' at ss_cold
+.option abstol=1e-14
+
 .tran 10n 900u 0 200n
 
 .control
