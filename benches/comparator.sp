@@ -1,111 +1,170 @@
-comparator bench: ramp through both thresholds at 8.6 mV/us, typical corner
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.include ../spice/comparator.spice
+comparator in the reference loop, thresholds from tripgen
+.param iref=32n iin=16n
+.include $ROOT/benches/trim_code.inc
+.include $ROOT/spice/comparator.spice
 
-.param supply=1.2 low=0.25 high=0.55 slope=8.6e3 hold=5u
-.param travel={(high - low) / slope}
+* supplies ramped as in the converter, the comparator on its own
+* the bias tree and thresholds take up to 450 us to settle at ss_cold
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vddc vddc 0 dc {vdd} pwl(0 0 10u {vdd})
 
-* supply
-vdd vdd 0 {supply}
+* trim inputs
+vt2 t2 0 {vdd*floor(trim/4)}
+vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt0 t0 0 {vdd*(trim-2*floor(trim/2))}
+rt2 t2 trim2 1k
+rt1 t1 trim1 1k
+rt0 t0 trim0 1k
 
-* ramp, up then down
-vramp ramp 0 dc {low} pwl(0 {low} {hold} {low} {hold + travel} {high} {2 * hold + travel} {high}
-+ {2 * hold + 2 * travel} {low} {3 * hold + 2 * travel} {low})
-rramp ramp inp 1k
+* reference current, and the input copy that sinks from diff
+ir vdd iref {iref}
+rir iref 0 10g
+cir iref 0 2p
+ii diff 0 {iin}
 
-* thresholds through the tripgen's impedances and decoupling
-vhi hi_source 0 0.45
-rhi hi_source vth_hi 4.7meg
-xdecouple_hi vth_hi 0 cap_cmim w=36.5u l=36.5u
-vsense_hi vth_hi hi_pin 0
-vlo lo_source 0 0.30
-rlo lo_source vth_lo 1meg
-xdecouple_lo vth_lo 0 cap_cmim w=36.5u l=36.5u
+* reference half of the converter
+xsteer vdd 0 iref ramp out 0 diff irefc steer
+xbias vdd 0 irefc vth_hi_r icmp_i icmp_r bias
+xtg vdd 0 vth_lo vth_hi_r vth_hi_i diff trim2 trim1 trim0 tripgen
+vsense_hi vth_hi_r hi_pin 0
 vsense_lo vth_lo lo_pin 0
+xcmp vddc 0 ramp hi_pin lo_pin out icmp_r comparator
 
-* bias sink
-ibias ibias 0 32n
-rbias ibias 0 10g
-cbias ibias 0 2p
+* integrating capacitor as in core
+xca ramp 0 cap_cmim w=24u l=24u
+xcb ramp 0 cap_cmim w=24u l=24u
+xcc ramp 0 cap_cmim w=24u l=24u
+xcd ramp 0 cap_cmim w=24u l=24u
 
-* steering gate load
-cload out 0 20f
+* the other comparator's bias diode
+xload_i icmp_i icmp_i vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-xcmp vdd 0 inp hi_pin lo_pin out ibias comparator
+* wire loads as in core and top level
+xcw_ramp ramp 0 cparasitic c=30f
+xcw_out out 0 cparasitic c=10f
+xcw_diff diff 0 cparasitic c=20f
+xcw_irefc irefc 0 cparasitic c=20f
+xcw_hr vth_hi_r 0 cparasitic c=20f
 
-.option method=gear reltol=1e-4
+* forcing path for the static sweep, open during the transient
+vforce force 0 0.3
+rforce force ramp 1e15
+
 .control
 set num_threads=1
-save v(vdd) v(inp) v(out) i(vdd) i(vsense_hi) i(vsense_lo)
-tran 10n 90u 0 10n
-let half = 0.5 * v(vdd)[0]
+save v(vddc) v(ramp) v(out) v(hi_pin) v(lo_pin) i(vddc) i(vsense_hi) i(vsense_lo)
+tran 10n 700u 0 20n
+let half = 0.5 * v(vddc)[length(v(vddc)) - 1]
 set level = $&half
 
-* preset so that a missed event shows
-let t_hi = -1
-let t_up = -1
-let t_lo = -1
-let t_down = -1
-meas tran t_hi when v(inp)=0.45 rise=1
-meas tran t_up when v(out)=$level rise=1
-meas tran t_lo when v(inp)=0.30 fall=1
-meas tran t_down when v(out)=$level fall=1
-if t_hi < 0 or t_up < 0 or t_lo < 0 or t_down < t_up
+* one period once the thresholds have settled
+let t_down1 = -1
+let t_up2 = -1
+let t_down2 = -1
+let t_up3 = -1
+meas tran t_down1 when v(out)=$level fall=1 from=500u
+meas tran t_up2 when v(out)=$level rise=1 from=$&t_down1
+meas tran t_down2 when v(out)=$level fall=1 from=$&t_up2
+meas tran t_up3 when v(out)=$level rise=1 from=$&t_down2
+if t_down1 < 0 or t_up2 < t_down1 or t_down2 < t_up2 or t_up3 < t_down2
   echo error: missing output edge
   quit 1
 end
 
-* supply current over equal low and high time, one edge each
-let span = 8.5u
-meas tran i_up avg i(vdd) from={t_up - span} to={t_up + span}
-meas tran i_down avg i(vdd) from={t_down - span} to={t_down + span}
+* delay from the overshoot past the selected threshold, over the slope just before the edge.
+* a large offset trips before the ramp reaches the threshold, so a crossing time can miss
+let t_before = t_up2 - 0.1u
+let t_early = t_up2 - 2.1u
+meas tran v_hi_edge find v(hi_pin) at=$&t_before
+meas tran ramp_before find v(ramp) at=$&t_before
+meas tran ramp_early find v(ramp) at=$&t_early
+meas tran ramp_up find v(ramp) at=$&t_up2
+let slope_up = (ramp_before - ramp_early) / 2u
+let tau_up_us = 1e6 * (ramp_up - v_hi_edge) / slope_up
+let t_before_down = t_down2 - 0.1u
+let t_early_down = t_down2 - 2.1u
+meas tran v_lo_edge find v(lo_pin) at=$&t_before_down
+meas tran ramp_before_down find v(ramp) at=$&t_before_down
+meas tran ramp_early_down find v(ramp) at=$&t_early_down
+meas tran ramp_down find v(ramp) at=$&t_down2
+let slope_down = (ramp_before_down - ramp_early_down) / 2u
+let tau_down_us = 1e6 * (ramp_down - v_lo_edge) / slope_down
+let tau_us = 0.5 * (tau_up_us + tau_down_us)
+let period_us = (t_up3 - t_up2) * 1e6
 
-* kickback into the threshold nets
-meas tran q_lo_up integ i(vsense_lo) from={t_up - 0.5u} to={t_up + 5u}
-meas tran q_hi_up integ i(vsense_hi) from={t_up - 0.5u} to={t_up + 5u}
-meas tran q_lo_down integ i(vsense_lo) from={t_down - 0.5u} to={t_down + 5u}
-meas tran q_hi_down integ i(vsense_hi) from={t_down - 0.5u} to={t_down + 5u}
+* supply current over one whole period
+meas tran i_period avg i(vddc) from=$&t_up2 to=$&t_up3
+let idd_na = -1e9 * i_period
 
-let tau_up_us = (t_up - t_hi) * 1e6
-let tau_down_us = (t_down - t_lo) * 1e6
-let idd_na = -0.5e9 * (i_up + i_down)
+* charge into the threshold nets at each edge, positive into the comparator
+let t_start = t_up2 - 0.5u
+let t_stop = t_up2 + 5u
+meas tran q_lo_up integ i(vsense_lo) from=$&t_start to=$&t_stop
+meas tran q_hi_up integ i(vsense_hi) from=$&t_start to=$&t_stop
+let t_start = t_down2 - 0.5u
+let t_stop = t_down2 + 5u
+meas tran q_lo_down integ i(vsense_lo) from=$&t_start to=$&t_stop
+meas tran q_hi_down integ i(vsense_hi) from=$&t_start to=$&t_stop
 let q_lo_up_fc = q_lo_up * 1e15
 let q_hi_up_fc = q_hi_up * 1e15
 let q_lo_down_fc = q_lo_down * 1e15
 let q_hi_down_fc = q_hi_down * 1e15
+let kick_fc = max(max(abs(q_lo_up_fc), abs(q_hi_up_fc)), max(abs(q_lo_down_fc), abs(q_hi_down_fc)))
+
+* keep the transient figures across the sweeps
 set tau_up_us = $&tau_up_us
 set tau_down_us = $&tau_down_us
+set tau_us = $&tau_us
+set v_hi_edge = $&v_hi_edge
+set v_lo_edge = $&v_lo_edge
+set period_us = $&period_us
 set idd_na = $&idd_na
 set q_lo_up_fc = $&q_lo_up_fc
 set q_hi_up_fc = $&q_hi_up_fc
 set q_lo_down_fc = $&q_lo_down_fc
 set q_hi_down_fc = $&q_hi_down_fc
+set kick_fc = $&kick_fc
 
-* static window from dc sweeps in both directions
-save v(out)
-dc vramp 0.25 0.55 0.1m
+* static trip points, the ramp forced through 1 ohm and swept both ways
+alter rforce = 1
+save v(out) v(hi_pin) v(lo_pin)
+dc vforce 0.15 0.7 0.1m
 let trip_up = -1
 meas dc trip_up when v(out)=$level rise=1
+let v_hi = mean(v(hi_pin))
 set trip_up = $&trip_up
-dc vramp 0.55 0.25 -0.1m
+set v_hi = $&v_hi
+dc vforce 0.7 0.15 -0.1m
 let trip_down = -1
 meas dc trip_down when v(out)=$level fall=1
+let v_lo = mean(v(lo_pin))
 if $trip_up < 0 or trip_down < 0
   echo error: no static trip point
   quit 1
 end
-let hyst_mv = ($trip_up - trip_down - 0.15) * 1e3
+
+* the transient must see the static thresholds, a failed operating point leaves them unsettled
+let settle_mv = 1e3 * max(abs($v_hi_edge - $v_hi), abs($v_lo_edge - v_lo))
+if settle_mv > 2
+  echo error: thresholds not settled in the transient
+  quit 1
+end
+let window_mv = ($trip_up - trip_down) * 1e3
+let window_error_mv = window_mv - ($v_hi - v_lo) * 1e3
+let offset_mv = 0.5e3 * ($trip_up + trip_down - $v_hi - v_lo)
 
 echo tau_up_us = $tau_up_us
 echo tau_down_us = $tau_down_us
+echo tau_us = $tau_us
+echo period_us = $period_us
 echo idd_na = $idd_na
-echo hyst_mv = $&hyst_mv
+echo window_mv = $&window_mv
+echo window_error_mv = $&window_error_mv
+echo offset_mv = $&offset_mv
 echo q_lo_up_fc = $q_lo_up_fc
 echo q_hi_up_fc = $q_hi_up_fc
 echo q_lo_down_fc = $q_lo_down_fc
 echo q_hi_down_fc = $q_hi_down_fc
+echo kick_fc = $kick_fc
 .endc
 .end
