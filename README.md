@@ -85,6 +85,7 @@ Longer runs, recorded rather than run in CI:
 |---|---|
 | `make trim` | every trim code at 16 nA, typical, and writes benches/trim_code.inc |
 | `make overrange` | convert at 0, 100 nA and 1 uA, typical, into results/overrange.txt |
+| `make mismatch28` | convert at 28 nA, typical, 16 mismatch samples, into results/mismatch28.txt |
 
 ## Layout of the repository
 
