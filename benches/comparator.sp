@@ -46,13 +46,19 @@ xcw_diff diff 0 cparasitic c=20f
 xcw_irefc irefc 0 cparasitic c=20f
 xcw_hr vth_hi_r 0 cparasitic c=20f
 
-* forcing path for the static sweep, open during the transient
+* forcing paths for the static sweeps, open during the transient
 vforce force 0 0.3
 rforce force ramp 1e15
+vforce_hi force_hi 0 0.45
+rforce_hi force_hi hi_pin 1e15
+vforce_lo force_lo 0 0.3
+rforce_lo force_lo lo_pin 1e15
+vforce_bias force_bias 0 0.7
+rforce_bias force_bias icmp_r 1e15
 
 .control
 set num_threads=1
-save v(vddc) v(ramp) v(out) v(hi_pin) v(lo_pin) i(vddc) i(vsense_hi) i(vsense_lo)
+save v(vddc) v(ramp) v(out) v(hi_pin) v(lo_pin) v(icmp_r) i(vddc) i(vsense_hi) i(vsense_lo)
 tran 10n 700u 0 20n
 let half = 0.5 * v(vddc)[length(v(vddc)) - 1]
 set level = $&half
@@ -90,6 +96,9 @@ meas tran ramp_down find v(ramp) at=$&t_down2
 let slope_down = (ramp_before_down - ramp_early_down) / 2u
 let tau_down_us = 1e6 * (ramp_down - v_lo_edge) / slope_down
 let tau_us = 0.5 * (tau_up_us + tau_down_us)
+let t_next = t_up3 - 0.1u
+meas tran v_hi_next find v(hi_pin) at=$&t_next
+meas tran bias_edge find v(icmp_r) at=$&t_before
 let period_us = (t_up3 - t_up2) * 1e6
 
 * supply current over one whole period
@@ -125,33 +134,43 @@ set q_lo_down_fc = $&q_lo_down_fc
 set q_hi_down_fc = $&q_hi_down_fc
 set kick_fc = $&kick_fc
 
-* static trip points, the ramp forced through 1 ohm and swept both ways
+* the thresholds must hold from one period to the next
+let settle_mv = 1e3 * abs(v_hi_next - v_hi_edge)
+if settle_mv > 0.5
+  echo error: thresholds not settled in the transient
+  quit 1
+end
+set bias_edge = $&bias_edge
+
+* static trip points with the thresholds and the bias line held at their transient values.
+* an operating point of the whole bench can land in the bias tree's zero-current state, so only
+* the comparator is left free, and each sweep starts 40 mV outside the window
+alter vforce_hi dc = $v_hi_edge
+alter vforce_lo dc = $v_lo_edge
+alter vforce_bias dc = $bias_edge
 alter rforce = 1
-save v(out) v(hi_pin) v(lo_pin)
-dc vforce 0.15 0.7 0.1m
+alter rforce_hi = 1
+alter rforce_lo = 1
+alter rforce_bias = 1
+let sweep_low = v_lo_edge - 0.04
+let sweep_high = v_hi_edge + 0.04
+set sweep_low = $&sweep_low
+set sweep_high = $&sweep_high
+save v(out)
+dc vforce $sweep_low $sweep_high 0.1m
 let trip_up = -1
 meas dc trip_up when v(out)=$level rise=1
-let v_hi = mean(v(hi_pin))
 set trip_up = $&trip_up
-set v_hi = $&v_hi
-dc vforce 0.7 0.15 -0.1m
+dc vforce $sweep_high $sweep_low -0.1m
 let trip_down = -1
 meas dc trip_down when v(out)=$level fall=1
-let v_lo = mean(v(lo_pin))
 if $trip_up < 0 or trip_down < 0
   echo error: no static trip point
   quit 1
 end
-
-* the transient must see the static thresholds, a failed operating point leaves them unsettled
-let settle_mv = 1e3 * max(abs($v_hi_edge - $v_hi), abs($v_lo_edge - v_lo))
-if settle_mv > 2
-  echo error: thresholds not settled in the transient
-  quit 1
-end
 let window_mv = ($trip_up - trip_down) * 1e3
-let window_error_mv = window_mv - ($v_hi - v_lo) * 1e3
-let offset_mv = 0.5e3 * ($trip_up + trip_down - $v_hi - v_lo)
+let window_error_mv = window_mv - ($v_hi_edge - $v_lo_edge) * 1e3
+let offset_mv = 0.5e3 * ($trip_up + trip_down - $v_hi_edge - $v_lo_edge)
 
 echo tau_up_us = $tau_up_us
 echo tau_down_us = $tau_down_us
