@@ -105,7 +105,13 @@ let period_us = (t_up3 - t_up2) * 1e6
 meas tran i_period avg i(vddc) from=$&t_up2 to=$&t_up3
 let idd_na = -1e9 * i_period
 
-* charge into the threshold nets at each edge, positive into the comparator
+* steady current into the threshold nets over one period, which the off select switch leaks
+meas tran i_hi avg i(vsense_hi) from=$&t_up2 to=$&t_up3
+meas tran i_lo avg i(vsense_lo) from=$&t_up2 to=$&t_up3
+let leak_hi_na = 1e9 * i_hi
+let leak_lo_na = 1e9 * i_lo
+
+* charge into the threshold nets at each edge, positive into the comparator, without the leak
 let t_start = t_up2 - 0.5u
 let t_stop = t_up2 + 5u
 meas tran q_lo_up integ i(vsense_lo) from=$&t_start to=$&t_stop
@@ -114,6 +120,10 @@ let t_start = t_down2 - 0.5u
 let t_stop = t_down2 + 5u
 meas tran q_lo_down integ i(vsense_lo) from=$&t_start to=$&t_stop
 meas tran q_hi_down integ i(vsense_hi) from=$&t_start to=$&t_stop
+let q_lo_up = q_lo_up - 5.5u * i_lo
+let q_hi_up = q_hi_up - 5.5u * i_hi
+let q_lo_down = q_lo_down - 5.5u * i_lo
+let q_hi_down = q_hi_down - 5.5u * i_hi
 let q_lo_up_fc = q_lo_up * 1e15
 let q_hi_up_fc = q_hi_up * 1e15
 let q_lo_down_fc = q_lo_down * 1e15
@@ -133,6 +143,8 @@ set q_hi_up_fc = $&q_hi_up_fc
 set q_lo_down_fc = $&q_lo_down_fc
 set q_hi_down_fc = $&q_hi_down_fc
 set kick_fc = $&kick_fc
+set leak_hi_na = $&leak_hi_na
+set leak_lo_na = $&leak_lo_na
 
 * the thresholds must hold from one period to the next
 let settle_mv = 1e3 * abs(v_hi_next - v_hi_edge)
@@ -185,5 +197,7 @@ echo q_hi_up_fc = $q_hi_up_fc
 echo q_lo_down_fc = $q_lo_down_fc
 echo q_hi_down_fc = $q_hi_down_fc
 echo kick_fc = $kick_fc
+echo leak_hi_na = $leak_hi_na
+echo leak_lo_na = $leak_lo_na
 .endc
 .end
