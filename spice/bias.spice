@@ -25,29 +25,41 @@ xmph4 yh4 irefc vdd vdd sg13_lv_pmos w=3u l=45u ng=1 as=1.02p ad=1.02p ps=6.68u 
 xmcph4 ih irefc yh4 vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * matched to xmcpref
 
-* feed of the nmos stack
+* feed of the widlar diode, one copy of i_r
 xmpfeed yfeed irefc vdd vdd sg13_lv_pmos w=3u l=45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * matched to xmpref
-xmcpfeed stack irefc yfeed vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmcpfeed gw irefc yfeed vdd sg13_lv_pmos w=10u l=3u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * matched to xmcpref
 
-* nmos stack, a replica of the steering input stack under one more diode
-xmc2nst stack stack gst vss sg13_lv_nmos w=3u l=3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* same device as the steering upper cascode
-xmnst xst gst vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* same device as the steering nmos mirror
-xmcnst gst gst xst vss sg13_lv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* same device as the steering nmos cascode
+* comparator sinks, one widlar source for each comparator
+* the source node sits at u_t ln(16 i_r / i_cmp) across rhigh, so i_cmp follows 1 / r and the comparator
+* delay follows r c like the period. the feed copy of i_r keeps it out of any zero-current state
+xmwd gw gw vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one finger at i_r, deep in weak inversion
+xmwi icmp_i gw swi vss sg13_lv_nmos w=32u l=4u ng=16 as=10.88p ad=10.88p ps=65.36u pd=65.36u $ 16 fingers of xmwd, same length so only the density differs
+xmwr icmp_r gw swr vss sg13_lv_nmos w=32u l=4u ng=16 as=10.88p ad=10.88p ps=65.36u pd=65.36u $ matched to xmwi
 
-* comparator sinks
-xmncmpi xcmpi gst vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* matched to xmnst
-xmccmpi icmp_i gst xcmpi vss sg13_lv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* matched to xmcnst
-xmncmpr xcmpr gst vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* matched to xmnst
-xmccmpr icmp_r gst xcmpr vss sg13_lv_nmos w=3u l=30u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* matched to xmcnst
+* widlar resistors, 10 x 85 um of 0.5 um rhigh each for 32 nA at typical
+xri1 swi ri1 vss rhigh w=0.5u l=85u
+xri2 ri1 ri2 vss rhigh w=0.5u l=85u
+xri3 ri2 ri3 vss rhigh w=0.5u l=85u
+xri4 ri3 ri4 vss rhigh w=0.5u l=85u
+xri5 ri4 ri5 vss rhigh w=0.5u l=85u
+xri6 ri5 ri6 vss rhigh w=0.5u l=85u
+xri7 ri6 ri7 vss rhigh w=0.5u l=85u
+xri8 ri7 ri8 vss rhigh w=0.5u l=85u
+xri9 ri8 ri9 vss rhigh w=0.5u l=85u
+xri10 ri9 vss vss rhigh w=0.5u l=85u
+
+xrr1 swr rr1 vss rhigh w=0.5u l=85u
+xrr2 rr1 rr2 vss rhigh w=0.5u l=85u
+xrr3 rr2 rr3 vss rhigh w=0.5u l=85u
+xrr4 rr3 rr4 vss rhigh w=0.5u l=85u
+xrr5 rr4 rr5 vss rhigh w=0.5u l=85u
+xrr6 rr5 rr6 vss rhigh w=0.5u l=85u
+xrr7 rr6 rr7 vss rhigh w=0.5u l=85u
+xrr8 rr7 rr8 vss rhigh w=0.5u l=85u
+xrr9 rr8 rr9 vss rhigh w=0.5u l=85u
+xrr10 rr9 vss vss rhigh w=0.5u l=85u
 
 * wire loads
 xcw_yref yref vss cparasitic c=2f
@@ -56,9 +68,8 @@ xcw_yh2 yh2 vss cparasitic c=2f
 xcw_yh3 yh3 vss cparasitic c=2f
 xcw_yh4 yh4 vss cparasitic c=2f
 xcw_yfeed yfeed vss cparasitic c=2f
-xcw_xst xst vss cparasitic c=3f
-xcw_gst gst vss cparasitic c=5f
-xcw_xcmpi xcmpi vss cparasitic c=3f
-xcw_xcmpr xcmpr vss cparasitic c=3f
+xcw_gw gw vss cparasitic c=5f
+xcw_swi swi vss cparasitic c=3f
+xcw_swr swr vss cparasitic c=3f
 
 .ends bias
