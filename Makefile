@@ -1,6 +1,7 @@
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 JOBS ?= $(shell nproc)
+TRIM_JOBS ?= $(JOBS)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_SIM := signoff sim signoff/maznanocount.toml
 
@@ -24,7 +25,7 @@ signoff: all
 
 # trim search at typical, writes the committed code file
 trim: all
-	$(SIGNOFF_SIM) trim --corner tt -j 1 --out build/trim | tee build/trim.log
+	TRIM_JOBS=$(TRIM_JOBS) $(SIGNOFF_SIM) trim --corner tt -j 1 --out build/trim | tee build/trim.log
 	cp build/trim/spec/trim/tt/trim_code.inc benches/trim_code.inc
 
 # over-range and zero input at typical, recorded

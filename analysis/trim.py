@@ -27,7 +27,9 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    # each code is one ngspice run, so the pool is held to the share of the machine given in TRIM_JOBS
+    jobs = int(os.environ.get("TRIM_JOBS", os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         errors = list(pool.map(lambda code: ratio_error(code, header, netlist, folder, vdd), CODES))
 
     best = min(CODES, key=lambda code: abs(errors[code]))
