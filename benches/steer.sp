@@ -1,18 +1,10 @@
-steering cell with bias at one corner
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vsupply=1.2
-
-.include ../spice/steer.spice
-.include ../spice/bias.spice
+steering cell with bias
 
 * supplies, one for each consumer
-vdds vdds 0 {vsupply}
-vddb vddb 0 {vsupply}
-vddin vddin 0 {vsupply}
-vddl vddl 0 {vsupply}
+vdds vdds 0 {vdd}
+vddb vddb 0 {vdd}
+vddin vddin 0 {vdd}
+vddl vddl 0 {vdd}
 
 * input current
 iin vddin iin dc 32n
@@ -21,10 +13,10 @@ cin iin 0 2p
 
 * logic, a dc part for operating points and a pulse part for the transient
 vdirdc dirs dirp dc 0
-vdirp dirp 0 pulse(0 {vsupply} 20u 2n 2n 20u 40u)
+vdirp dirp 0 pulse(0 {vdd} 20u 2n 2n 20u 40u)
 rdir dirs dir 1k
 vparkdc parks parkp dc 0
-vparkp parkp 0 pulse(0 {vsupply} 85u 2n 2n 10u 200u)
+vparkp parkp 0 pulse(0 {vdd} 85u 2n 2n 10u 200u)
 rpark parks park 1k
 
 * cells under test
@@ -46,14 +38,14 @@ xmlci icmp_i icmp_i vddl vddl sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4
 xmlcr icmp_r icmp_r vddl vddl sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 rih ih 0 14meg
 
-.csparam vsupply = {vsupply}
+.csparam vsupply = {vdd}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 let vs = vsupply
 
 * gains against input level, out held at 0.4 V
-alter vout dc = 0.4
+alter vout dc = 400m
 foreach lvl 1n 4n 16n 32n 1u
   alter iin dc = $lvl
   alter vdirdc dc = 0
@@ -81,29 +73,29 @@ alter vdirdc dc = 0
 
 * compliance at 32 nA against 0.4 V
 alter iin dc = 32n
-alter vout dc = 0.4
+alter vout dc = 400m
 op
 let ref = i(vout)
 set iref = $&ref
-foreach vo 0.2 0.25 0.3 0.5 0.65
+foreach vo 200m 250m 300m 500m 650m
   alter vout dc = $vo
   op
   let change = 100*(i(vout)/$iref - 1)
   echo "compliance_pct_source_$vo = $&change"
 end
 alter vdirdc dc = $&vs
-alter vout dc = 0.4
+alter vout dc = 400m
 op
 let ref = i(vout)
 set iref = $&ref
-foreach vo 0.2 0.25 0.3 0.5 0.65
+foreach vo 200m 250m 300m 500m 650m
   alter vout dc = $vo
   op
   let change = 100*(i(vout)/$iref - 1)
   echo "compliance_pct_sink_$vo = $&change"
 end
 alter vdirdc dc = 0
-alter vout dc = 0.4
+alter vout dc = 400m
 
 * operating point at 32 nA, source on
 op
@@ -123,7 +115,7 @@ echo "fold_drain_v = $&v(xsteer.wfold)"
 
 * leakage of the parked ramp node
 alter vparkdc dc = $&vs
-foreach vo 0.25 0.5
+foreach vo 250m 500m
   alter vout dc = $vo
   op
   let leak = i(vout)*1e12
