@@ -51,6 +51,14 @@ and corner to `build/signoff/maznanocount/spec/table.md`.
 
 Every test point sits on a code edge, so an analog count a few hundredths below n reads n - 1 and
 gives an abs_error_lsb of exactly 1. ratio_error_lsb, taken before the floor, shows the margin.
+
+The table above predates the comparator bias on rhigh, whose Widlar sources make the comparator
+current follow 1/R. `make crossings` writes results/crossings.txt with that bias: the convert bench
+at 16 and 28 nA with trim code 4 at the three corners and at six crossings of the MOS, passive,
+supply and temperature ranges (analysis/crossings.toml), and the tripgen and steering benches at the
+same corners. There ratio_error_lsb lies between -0.31 (`ff`, wcs passives, 1.32 V, 70 C, 28 nA)
+and +0.30 (`ss`, bcs passives, 1.08 V, 0 C, 16 nA), inside the 0.35 LSB budget of the delay
+residual.
 The model rows, the logic bench, the reset test and the flow are not built yet and stand in
 `signoff/pending`, so the last line of `signoff run` is SIGNOFF OPEN.
 
@@ -85,6 +93,7 @@ Longer runs, recorded rather than run in CI:
 |---|---|
 | `make trim` | every trim code at 16 nA, typical, and writes benches/trim_code.inc |
 | `make overrange` | convert at 0, 100 nA and 1 uA, typical, into results/overrange.txt |
+| `make crossings` | convert at 16 and 28 nA, tripgen and steer at the three corners and the six crossings of analysis/crossings.toml, into results/crossings.txt |
 
 ## Layout of the repository
 
