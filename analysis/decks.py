@@ -37,7 +37,20 @@ def run(deck_text, folder, name="run"):
         text = log.read()
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited {done.returncode} on {deck}")
-    for marker in ("Error:", "error:", "Timestep too small", "singular matrix"):
-        if marker in text:
-            raise SimulationError(f"'{marker}' in {name}.log of {folder}")
+    failure = log_failure(text)
+    if failure:
+        raise SimulationError(f"'{failure}' in {name}.log of {folder}")
     return text
+
+
+def log_failure(text):
+    """The first sign of a failed run in an ngspice log, or None."""
+    for marker in ("Error:", "error:", "Timestep too small"):
+        if marker in text:
+            return marker
+    # a singular matrix that ngspice reports as a warning during the operating point is retried
+    # with gmin stepping, so only an unwarned one voids the run
+    for line in text.splitlines():
+        if "singular matrix" in line and not line.startswith("Warning:"):
+            return "singular matrix"
+    return None

@@ -116,3 +116,45 @@ Convergence message at the first stop
   convergence message, and its ratio error agreed with the stopped run to every printed digit
   (-0.025386 LSB). The message is printed for the interrupted analysis and the first run ends on the
   stop condition, so the deck was left as it is.
+
+Delay residual at the crossing of slow MOS and fast passives
+  With a fixed 32 nA comparator bias, ``ss`` MOS at 1.08 V and 0 C with ``bcs`` rhigh and MIM read
+  +0.44 LSB at 16 nA (schematic, trim code 4). The compensation's share of the period is set by a
+  resistor ratio, while the delay's share followed the MOS corner and, through the period, the
+  passive corner. The comparator bias now comes from two Widlar sources on rhigh (16 fingers against
+  one diode, 10 x 88 um of 0.5 um rhigh each), fed by a copy of I_R so that there is no zero-current
+  state, and the delay follows R C like the period. With matched 4 um lengths the current followed
+  only about R^-0.75 and the crossing still read +0.39 LSB. A short diode (2/0.5 um) moves its
+  threshold further with process and temperature than the long sources, which raises the current by
+  about 15 % at slow and cold and lowers it by about 10 % at fast, and the worst crossings then read
+  +0.30 and -0.31 LSB (schematic core, the comparator before its resize).
+
+First-stage wiring of the drawn comparator
+  The first extraction of the core put about 12 fF of wiring on each first-stage drain of the
+  comparator, against the 1 fF estimated, and the ratio error with trim code 4 rose to +0.44 LSB at
+  typical and +0.73 LSB at ``ff_hot``. Each device row now sits just above its own tracks and the two
+  drain tracks are separated by quiet nets, which cut their coupling from 2.8 to 0.8 fF. The longer
+  loop delay moved the trim search to code 7, the top of its range.
+
+Ramp coupling in the drawn core
+  The Metal4 jog of each ramp first ran over the tripgen's well taps, so ``ramp_i`` picked up 0.29 fF
+  from ``diff`` and ``ramp_r`` picked up supply and trim nets, and the two loops differed. The jogs now
+  run under the capacitor arrays' ``vss`` plane, and the extraction gives 0.002 fF in total between
+  the two loops' nets.
+
+Free-running loops bench at ss_cold and ff_hot
+  With ``park_i`` held low through 1 kOhm the loops deck stopped at ``ss_cold`` with 'timestep too
+  small', which the start-up deck's current tolerance of 1e-14 A cured. At ``ff_hot`` the input
+  period wanders by about 1 % from one period to the next, so a 1 % steadiness test never started,
+  and the periods are averaged over every whole period after 350 us.
+
+Drawing grid and slit rules
+  Computed positions off the 5 nm grid failed DRC until coordinates were snapped to 0.01 um. The
+  wider comparator exposed a Metal5 plane that needed slits and a tap contact too close to its active
+  edge. The plane now covers only the capacitor units, with a 3 um strip to the band ends.
+
+Warned singular matrix in a command bench
+  A trim run on the extracted core logged "Warning: singular matrix" for two inner nodes of R_H while
+  ngspice looked for the operating point, then went on with gmin stepping and converged. The command
+  benches treated any mention of a singular matrix as a failed run, so the search stopped. They now
+  fail on an error, a collapsed time step or a singular matrix that is not reported as a warning.
