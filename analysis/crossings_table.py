@@ -11,6 +11,7 @@ COLUMNS = {
     "tripgen": ["vth_lo_v", "v_h_mv", "comp_full_mv", "comp_error_pct", "comp_over_mv", "vh_shift_pct"],
     "steer": ["source_gain", "sink_gain", "source_gain_1n", "sink_gain_1n", "pin_v", "idd_cmp_na",
               "compliance_pct_sink_250m", "leak_pa_at_500m", "kick_mv"],
+    "comparator": ["tau_us", "window_mv", "offset_mv", "idd_na", "kick_fc", "leak_hi_na"],
 }
 
 

@@ -37,15 +37,15 @@ xpd fold fold vdd vdd sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=
 xps vth_hi_i fold vdd vdd sg13_lv_pmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * trimmed r_c
-* r_c = (1 + trim) x 62 kohm in the model, 62 to 500 kohm, centred on 2 tau / C for the 0.62 us loop delay at typical
-xrc0 vth_hi_i c1 vss rhigh w=0.5u l=18u
-xrc1 c1 c2 vss rhigh w=0.5u l=18u
-xrc2a c2 c3 vss rhigh w=0.5u l=18u
-xrc2b c3 c4 vss rhigh w=0.5u l=18u
-xrc4a c4 c5 vss rhigh w=0.5u l=18u
-xrc4b c5 c6 vss rhigh w=0.5u l=18u
-xrc4c c6 c7 vss rhigh w=0.5u l=18u
-xrc4d c7 vth_hi_r vss rhigh w=0.5u l=18u
+* r_c = (1 + trim) x 110 kohm in the model, 110 to 880 kohm, centred on the loop delay of the extracted core at typical
+xrc0 vth_hi_i c1 vss rhigh w=0.5u l=32u
+xrc1 c1 c2 vss rhigh w=0.5u l=32u
+xrc2a c2 c3 vss rhigh w=0.5u l=32u
+xrc2b c3 c4 vss rhigh w=0.5u l=32u
+xrc4a c4 c5 vss rhigh w=0.5u l=32u
+xrc4b c5 c6 vss rhigh w=0.5u l=32u
+xrc4c c6 c7 vss rhigh w=0.5u l=32u
+xrc4d c7 vth_hi_r vss rhigh w=0.5u l=32u
 
 * trim switches, a code bit of 0 shorts its segment
 * transmission gates, because at ss_cold neither device alone is well on at 0.5 V.
