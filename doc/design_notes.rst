@@ -158,3 +158,10 @@ Warned singular matrix in a command bench
   ngspice looked for the operating point, then went on with gmin stepping and converged. The command
   benches treated any mention of a singular matrix as a failed run, so the search stopped. They now
   fail on an error, a collapsed time step or a singular matrix that is not reported as a warning.
+
+Trim range off centre on the extracted core
+  After the core was drawn, the trim search at typical chose code 7, the top of the range, with
+  +0.087 LSB left, because the extracted wiring lengthened the loop delay. With the resized comparator
+  and the rhigh bias it chose code 7 again at +0.010 LSB. The R_c unit was lengthened from 18 to
+  32 um of rhigh (62 to 110 kohm), and the search on the extracted core then chose code 4 at
+  -0.072 LSB, with steps of about 0.165 LSB.

@@ -116,3 +116,71 @@ Second review
 The timeout against a release in the same reference period, ``en`` toggled or reset during a
 conversion, the handshake at normal rates and the leakage of a parked capacitor were worked through
 in the first review and hold.
+
+Review of the as-built converter
+--------------------------------
+
+The schematic converter of the first landing was run at inputs and crossings that its benches did
+not cover, and its netlists were read against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - With ``ss`` MOS at 1.08 V, 0 C and ``bcs`` passives, ``ratio_error_lsb`` was +0.44 at 16 nA,
+       because the compensation's share of the period follows a resistor ratio while the delay's
+       share followed the MOS and passive corners apart.
+     - high
+     - The comparator bias comes from Widlar sources on rhigh with a short diode, so the loop delay
+       follows R C.
+     - ``make crossings`` (results/crossings.txt): convert at 16 and 28 nA at the three corners and
+       six crossings, with the tripgen, steer and comparator benches there. Row ``word_error`` at
+       every corner.
+   * - 9
+     - At ``ff_hot`` the error fell to -0.38 LSB at 31.5 nA, because the input cell's NMOS copy left
+       saturation where ``diff`` sat one diode drop above ``vss``.
+     - medium
+     - A PMOS level shift between ``diff`` and the difference diode, repeated on the input cell's
+       spare copy.
+     - The tripgen bench is fed by both steering cells and prints ``diff_headroom_mv`` and the
+       error from 1 to 31.9 nA in 0.1 nA steps. Row ``comp_linearity`` at every corner. Convert at
+       31.5 and 31.9 nA at ``ff_hot`` (schematic, recorded in the design notes).
+   * - 10
+     - A second seed gave 0.27 LSB sigma at 16 nA, above the random budget.
+     - high
+     - Loads, cross pair and push-pull devices of the comparator at four times the area and a
+       56 nA tail. The comparator bench under mismatch gives the delay spread, and the converter
+       run with mismatch on the comparators alone gave 0.13 LSB sigma before the resize.
+     - Row ``mismatch`` (16 samples at 16 nA). ``make mismatch28`` (results/mismatch28.txt,
+       schematic). Comparator bench (``tau_us``, ``offset_mv``) with ``--samples``.
+   * - 11
+     - 37.6 pF of threshold decoupling is most of the core and sets the settling before reset.
+     - medium
+     - Not changed. The comparator bench showed that at ``ff_hot`` most of the charge after each
+       edge is leakage of the minimum-length select switches (about 0.9 nA) rather than switching
+       charge, and cancelling the kick was not tried.
+     - Listed in ``signoff/pending`` as ``kick_cancel``.
+   * - 12
+     - Every convert log holds "Too many iterations without convergence" right after the stop on
+       ``valid``, so a failed run could pass unseen.
+     - medium
+     - None needed. The same deck without the stop ran through both edges of ``valid`` with no
+       message and the same ratio error.
+     - The run recorded in the design notes.
+   * - 13
+     - The 120 x 120 um ``vth_lo`` decoupling breaks the kit's MIM.g rule.
+     - medium
+     - Four 60 x 60 um instances.
+     - DRC of signoff/core.toml.
+   * - 14
+     - The converter decks included spice/core.spice themselves, which would hide the extraction.
+     - high
+     - ``core`` is the listed leaf cell with its layout, ``comparator`` and ``tripgen`` left the cell
+       list, and no deck includes the core's schematic.
+     - The note of every converter row that names the cells simulated from their schematic.
