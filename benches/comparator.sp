@@ -2,6 +2,7 @@ comparator in the reference loop, thresholds from tripgen
 .param iref=32n iin=16n
 .include $ROOT/benches/trim_code.inc
 .include $ROOT/spice/comparator.spice
+.include $ROOT/spice/tripgen.spice
 
 * supplies ramped as in the converter, the comparator on its own
 * the bias tree and thresholds take up to 450 us to settle at ss_cold
