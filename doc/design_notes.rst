@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Failures met while building the first transistor-level converter, each with its cause and fix.
-Figures are from schematic runs at the corner named.
+Failures met while building the converter, each with its cause and fix. Figures are from schematic
+runs at the corner named, unless a note names the extracted core.
 
 Window resistor 35 % high
   The first R_H of 8 x 198 um gave V_H = 202 mV at typical instead of 150 mV. The kit's rhigh model
@@ -160,8 +160,31 @@ Warned singular matrix in a command bench
   fail on an error, a collapsed time step or a singular matrix that is not reported as a warning.
 
 Trim range off centre on the extracted core
-  After the core was drawn, the trim search at typical chose code 7, the top of the range, with
+  On the extracted core, after it was drawn, the trim search at typical chose code 7, the top of the range, with
   +0.087 LSB left, because the extracted wiring lengthened the loop delay. With the resized comparator
   and the rhigh bias it chose code 7 again at +0.010 LSB. The R_c unit was lengthened from 18 to
   32 um of rhigh (62 to 110 kohm), and the search on the extracted core then chose code 4 at
   -0.072 LSB, with steps of about 0.165 LSB.
+
+Comparator delay spread under mismatch
+  The convert bench at 16 nA with mismatch on the comparators alone (8 samples) gave 0.13 LSB sigma,
+  and the comparator bench under mismatch gave a loop delay of 0.662 us with 0.057 us sigma, from
+  the small loads, cross pair and push-pull devices. A delay difference weighs 2.1 LSB per us at
+  16 nA and 4.4 LSB per us at 28 nA. These devices now have four times the area at the same W/L and
+  the tail copy is 7/4 of its bias diode (56 nA) to hold the delay, which cut the spread to 0.042 us
+  and the converter's random error at 16 nA to 0.10 LSB sigma over 15 samples. The cost is 32 nA a
+  comparator, and at ``ff_hot`` the delay no longer falls as much, which moved the 16 nA error from
+  +0.13 to +0.25 LSB before the rhigh bias and the extraction.
+
+Comparator bench found the bias tree at zero current
+  Started from an operating point, 1 of 16 mismatch samples of the comparator bench found the
+  thresholds near 0.18 V, and at ``ss_cold`` the DC sweep found them at 0 V. The bench now ramps the
+  supplies, measures after 500 us with a settling check, and holds the thresholds and the bias line
+  at their transient values for its DC sweeps.
+
+Select-switch leakage at ff_hot
+  At ``ff_hot`` the minimum-length select switches pass about 0.9 nA from an upper threshold to
+  ``vth_lo`` (19 pA at typical), and this leakage changes with the select state. Most of the 8 to
+  13 fC seen on the threshold nets in the 5.5 us after an edge at ``ff_hot`` is that leakage rather
+  than switching charge (1.25 fC at typical). The comparator bench reports the leakage apart from
+  the edge charge.

@@ -31,49 +31,55 @@ when R_c C = 2 tau. R_c is trimmed on `trim[2:0]` once at typical.
 
 ## Results
 
-Every figure below is from the schematic (no layout yet, junction areas and estimated wire loads),
-with trim code 4, made by one run of `signoff run signoff/maznanocount.toml` (the convert, power
-and startup benches and the 16-sample mismatch run). That run writes the full table of every row
-and corner to `build/signoff/maznanocount/spec/table.md`.
+The core (comparator pair, both integrating capacitors and the trip-point generator) is drawn by
+layout/core.py and simulated from its Magic extraction with capacitance. The steering cells and the
+bias stay schematic, with junction areas and estimated wire loads. Every figure below comes from
+one run of `.ci/run` on a clean clone (`signoff run` on signoff/core.toml and
+signoff/maznanocount.toml), with trim code 4. That run writes the full table of every row and corner
+to `build/signoff/maznanocount/spec/table.md` and `build/signoff/core/spec/table.md`.
 
 | Figure | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|
-| code at 4 / 16 / 28 nA | 4 / 15 / 27 | 3 / 15 / 27 | 4 / 16 / 27 | within 1 LSB of 4 / 16 / 28 |
-| ratio_error_lsb at 4 / 16 / 28 nA | +0.006 / -0.025 / -0.049 | +0.000 / -0.012 / -0.027 | +0.170 / +0.127 / -0.188 | |
-| worst abs_error_lsb, 4 to 28 nA | 1 | 1 | 1 | at most 1 LSB |
-| t_r_us at 16 nA | 34.11 | 49.87 | 21.32 | |
-| least rate_sps, 4 to 28 nA | 444 | 304 | 707 | at least 225 S/s |
-| t_conv_us at 16 nA, reset release to first valid | 1317 | 1897 | 860 | |
-| highest input ramp / tail source-drain at 16 nA | 0.447 V / 649 mV | 0.553 V / 217 mV | 0.328 V / 936 mV | |
-| total power at 32 nA (analog + logic) | 0.904 uW (0.785 + 0.119) | | | at most 1.3 uW |
-| start-up time | 288 us | 331 us | 188 us | at most 1000 us |
-| ratio_error_lsb at 16 nA, 16 mismatch samples | -0.23 to +0.41 | | | word error at most 1 LSB |
+| code at 4 / 16 / 28 nA | 3 / 15 / 27 | 3 / 15 / 27 | 4 / 16 / 28 | within 1 LSB of 4 / 16 / 28 |
+| ratio_error_lsb at 4 / 16 / 28 nA | -0.007 / -0.072 / -0.046 | -0.018 / -0.064 / -0.046 | +0.132 / +0.084 / +0.076 | |
+| worst abs_error_lsb, 4 to 28 nA | 1 | 1 | 0.13 | at most 1 LSB |
+| t_r_us at 16 nA | 35.93 | 52.39 | 22.42 | |
+| least rate_sps, 4 to 28 nA | 422 | 289 | 672 | at least 225 S/s |
+| change of T_R from 4 to 28 nA (window bench) | 0.08 % | 0.20 % | 0.74 % | project row, at most 1 % |
+| ratio error of the free-running loops around the core, 16 nA | -0.082 | -0.068 | +0.069 | at most 1 LSB |
+| total power at 32 nA (analog + logic) | 1.022 uW (0.906 + 0.116) | | | at most 1.3 uW |
+| start-up time | 287 us | 317 us | 220 us | at most 1000 us |
+| ratio_error_lsb at 16 nA, 16 mismatch samples | -0.224 to +0.181 | | | word error at most 1 LSB |
 
-Every test point sits on a code edge, so an analog count a few hundredths below n reads n - 1 and
-gives an abs_error_lsb of exactly 1. ratio_error_lsb, taken before the floor, shows the margin.
+The core is clean in KLayout DRC (main and maximal decks) and matches its schematic in netgen LVS,
+and the planted layout fault (the input pair's well tied to `vdd`) fails LVS. Every test point sits
+on a code edge, so an analog count a few hundredths below n reads n - 1 and gives an abs_error_lsb
+of exactly 1. ratio_error_lsb, taken before the floor, shows the margin.
 
-The table above predates the comparator bias on rhigh, whose Widlar sources make the comparator
-current follow 1/R. `make crossings` writes results/crossings.txt with that bias: the convert bench
-at 16 and 28 nA with trim code 4 at the three corners and at six crossings of the MOS, passive,
-supply and temperature ranges (analysis/crossings.toml), and the tripgen and steering benches at the
-same corners. There ratio_error_lsb lies between -0.31 (`ff`, wcs passives, 1.32 V, 70 C, 28 nA)
-and +0.30 (`ss`, bcs passives, 1.08 V, 0 C, 16 nA), inside the 0.35 LSB budget of the delay
-residual.
+`make crossings` (results/crossings.txt, extracted core) runs the convert bench at 16 and 28 nA at
+the three corners and at six crossings of the MOS, passive, supply and temperature ranges
+(analysis/crossings.toml). There ratio_error_lsb lies between -0.315 (`ff` MOS, `wcs` passives,
+1.32 V, 0 C, 16 nA) and +0.294 (`ss` MOS, `bcs` passives, 1.08 V, 0 C, 16 nA), inside the 0.35 LSB
+budget of the delay residual. `make mismatch28` (results/mismatch28.txt) was run on the schematic
+core before the rhigh bias, and gave 0.169 LSB sigma at 28 nA with every word within 1 LSB.
+
 The model rows, the logic bench, the reset test and the flow are not built yet and stand in
-`signoff/pending`, so the last line of `signoff run` is SIGNOFF OPEN.
+`signoff/pending`, so the last line of the converter's `signoff run` is SIGNOFF OPEN. The core
+configuration ends in SIGNOFF PASS.
 
-One converter transient (the convert bench at 16 nA, typical, with the control cosimulated) took
-272 CPU seconds, 4.5 minutes, on this machine (ngspice timed alone, with the sign-off run's deck).
-The budget is 4 minutes. The 300 us of settling before reset accounts for most of the excess, and
-the item stands in `signoff/pending`. The whole `signoff run` took 31.5 minutes and 178 CPU minutes
-on 8 cores.
+One converter transient on the extracted core (the convert bench at 16 nA, typical, with the control
+cosimulated) took 245 CPU seconds, measured with `/usr/bin/time` on `signoff sim` while other runs
+shared the machine. The budget is 3 CPU minutes, and the item stands in `signoff/pending`. The
+schematic transient had taken 163 CPU seconds on an idle machine. The whole `.ci/run` took
+21.9 minutes and 125 CPU minutes on 8 cores.
 
 ## Tools
 
 The project needs the tools of an IHP SG13G2 analog flow on the PATH: ngspice 45 with the kit's
 PSP models under `$PDK_ROOT/ihp-sg13g2`, Verilator and ngspice's vlnggen script for the
-cosimulated control, Yosys for the control's mapped netlist, Python 3.11 with numpy and pytest,
-and `signoff`, which runs every bench at the corners and holds each figure to the specification.
+cosimulated control, Yosys for the control's mapped netlist, KLayout with its Python module for the
+kit's PCells, Magic and netgen for extraction and LVS, Python 3.11 with numpy, pytest and gdstk, and
+`signoff`, which runs every bench at the corners and holds each figure to the specification.
 The specification names scipy too, and no code here imports it, so it is not installed. Only a
 report whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list, `signoff/pending`, which `.ci/run` prints.
@@ -94,17 +100,21 @@ Longer runs, recorded rather than run in CI:
 | `make trim` | every trim code at 16 nA, typical, and writes benches/trim_code.inc |
 | `make overrange` | convert at 0, 100 nA and 1 uA, typical, into results/overrange.txt |
 | `make mismatch28` | convert at 28 nA, typical, 16 mismatch samples, into results/mismatch28.txt |
-| `make crossings` | convert at 16 and 28 nA, tripgen and steer at the three corners and the six crossings of analysis/crossings.toml, into results/crossings.txt |
+| `make crossings` | convert at 16 and 28 nA on the extracted core, and the tripgen, steer and comparator benches, at the three corners and the six crossings of analysis/crossings.toml, into results/crossings.txt |
+| `make layout-png` | draws the core and renders doc/core_layout.png |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: steer, comparator, tripgen, bias, core, maznanocount |
+| layout/ | the gdstk script that draws the core into build/layout/core.gds, and its picture renderer |
 | rtl/ | conversion control `ctrl` and its cosimulation wrapper |
 | benches/ | ngspice decks of the converter and its blocks |
 | analysis/ | extraction of codes, periods and ratio error, and the command benches |
 | sizing/ | gm/ID, comparator delay and mirror matching sweeps, with their generated tables |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | the converter and core configurations, their locked limits and the pending list |
+| results/ | recorded runs of the make targets, each with the command that generated it |
+| mk/ | make rules of the cosimulated control, the layout and the recorded runs |
+| doc/ | design review table, design notes and the core's layout picture |
 | tests/ | pytest tests, with the inputs they read in tests/cases/ and planted faults in tests/faults/ |
