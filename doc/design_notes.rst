@@ -188,3 +188,13 @@ Select-switch leakage at ff_hot
   13 fC seen on the threshold nets in the 5.5 us after an edge at ``ff_hot`` is that leakage rather
   than switching charge (1.25 fC at typical). The comparator bench reports the leakage apart from
   the edge charge.
+
+Dummy select switches do not cancel the threshold charge
+  Cancelling the select switches' charge at its source was tried on the comparator bench
+  (schematic, ``tt`` and ``ff_hot``, runs of ``signoff sim ... comparator`` on two patched copies).
+  Dummies of the switch size (0.15/0.13 um, the kit's least width, so a half-size dummy cannot be
+  drawn), shorted on each threshold net and gated in anti-phase, moved no edge charge by more than
+  0.15 fC (tt 1.11 to 1.19 fC, ``ff_hot`` 12.2 to 12.3 fC). Select switches of 0.26 um length raised
+  the leakage at ``ff_hot`` from 0.77 to 1.97 nA and the edge charge from 12.2 to 29 fC. The charge on
+  the threshold nets follows the select node and the leakage, not the switch channels, so neither
+  change went in and the decoupling stays at 8, 8 and 21.6 pF.
