@@ -16,7 +16,7 @@ class LoopTiming:
     def __post_init__(self):
         if not self.period_s > 0 or not 0 < self.high_s < self.period_s:
             raise ValueError(f"loop timing out of range: {self}")
-        if not self.first_period_s > self.high_s or self.jitter_s < 0:
+        if not self.first_period_s > self.period_s - self.high_s or self.jitter_s < 0:
             raise ValueError(f"loop timing out of range: {self}")
 
 
