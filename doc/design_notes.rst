@@ -193,8 +193,8 @@ Dummy select switches do not cancel the threshold charge
   Cancelling the select switches' charge at its source was tried on the comparator bench
   (schematic, ``tt`` and ``ff_hot``, runs of ``signoff sim ... comparator`` on two patched copies).
   Dummies of the switch size (0.15/0.13 um, the kit's least width, so a half-size dummy cannot be
-  drawn), shorted on each threshold net and gated in anti-phase, moved no edge charge by more than
-  0.15 fC (tt 1.11 to 1.19 fC, ``ff_hot`` 12.2 to 12.3 fC). Select switches of 0.26 um length raised
-  the leakage at ``ff_hot`` from 0.77 to 1.97 nA and the edge charge from 12.2 to 29 fC. The charge on
-  the threshold nets follows the select node and the leakage, not the switch channels, so neither
-  change went in and the decoupling stays at 8, 8 and 21.6 pF.
+  drawn), shorted on each threshold net and gated in anti-phase, moved the largest edge charge
+  (``kick_fc``, leakage removed) by less than 0.1 fC (tt 1.04 to 1.12 fC, ``ff_hot`` 8.02 to
+  8.03 fC). Select switches of 0.26 um length raised the leakage at ``ff_hot`` from 0.77 to 1.97 nA
+  and the edge charge from 8.0 to 18.2 fC. The charge on the threshold nets is therefore not set by
+  the switch channels, so neither change went in, and the decoupling stays at 8, 8 and 21.6 pF.

@@ -164,7 +164,7 @@ not cover, and its netlists were read against the specification.
      - medium
      - Not changed. The comparator bench showed that at ``ff_hot`` most of the charge after each
        edge is leakage of the minimum-length select switches (about 0.9 nA) rather than switching
-       charge. Dummy switches in anti-phase moved the edge charge by less than 0.15 fC, and longer
+       charge. Dummy switches in anti-phase moved the edge charge by less than 0.1 fC, and longer
        switches raised it, so the decoupling stays.
      - Comparator bench (``kick_fc``, ``leak_hi_na``, ``leak_lo_na``), the two patched runs in the
        design notes.
