@@ -16,4 +16,5 @@ characterize: all
 	  | tee $(CHARACTERIZE_DIR)/power.log
 	python3 -m analysis.collect_figures $(CHARACTERIZE_DIR)/convert $(CHARACTERIZE_DIR)/blocks \
 	  $(CHARACTERIZE_DIR)/power > $(CHARACTERIZE_DIR)/characterization.csv
+	python3 -m analysis.layout_size $(LAYOUT_GDS) >> $(CHARACTERIZE_DIR)/characterization.csv
 	cp $(CHARACTERIZE_DIR)/characterization.csv results/characterization.csv
