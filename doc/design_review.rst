@@ -110,8 +110,10 @@ Second review
      - The park is sampled at one ``cmp_r`` edge, and the loop is released and the snapshot taken at
        the next, so the counter has been still for a whole reference period.
      - Fixed in rtl/ctrl.sv. The case needs an input edge about 100 ps before a reference edge with
-       unequal path delays, which neither the zero-delay RTL nor the cosimulation shows. A
-       gate-level case in the logic bench: *not built*.
+       unequal path delays, which neither the zero-delay RTL nor the cosimulation shows. The
+       logic bench case ``tt_near_park`` puts the parking edge 100 ps ahead of a reference edge
+       on the mapped netlist with SDF delays from the typical Liberty, and its words must be
+       exact.
 
 The timeout against a release in the same reference period, ``en`` toggled or reset during a
 conversion, the handshake at normal rates and the leakage of a parked capacitor were worked through

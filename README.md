@@ -63,9 +63,21 @@ the three corners and at six crossings of the MOS, passive, supply and temperatu
 budget of the delay residual. `make mismatch28` (results/mismatch28.txt) was run on the schematic
 core before the rhigh bias, and gave 0.169 LSB sigma at 28 nA with every word within 1 LSB.
 
-The model rows, the logic bench, the reset test and the flow are not built yet and stand in
-`signoff/pending`, so the last line of the converter's `signoff run` is SIGNOFF OPEN. The core
-configuration ends in SIGNOFF PASS.
+The conversion control is checked by the logic bench, whose figures come from one `signoff sim
+signoff/maznanocount.toml logic` rather than from the `.ci/run` above. It runs rtl/ctrl.sv and its
+netlist mapped on sg13g2_stdcell (with SDF delays from the typical Liberty) in Icarus against the
+words of the control's event-level model, with loop timings taken from the transistor periods at the
+three corners. The rows logic_bench and logic_reset were met: 0 failures over 34 cases and 156 words
+on each of the RTL and the mapped netlist, and 0 unknown outputs after a reset from unknown inputs.
+The run took 5.6 CPU seconds (`/usr/bin/time` on `signoff sim`), against a budget of 2 CPU minutes.
+On the mapped netlist, an input edge 100 ps ahead of the window's last reference edge is missed by
+the counter snapshot, so each of those words is one count low, which the bench accepts. A parking
+edge 100 ps ahead of a reference edge delays the start by one reference period and leaves the word
+exact. The planted logic fault (tests/faults/ctrl_overflow_not_sticky.patch), applied to a copy,
+gives 8 failures.
+
+The model rows and the flow are not built yet and stand in `signoff/pending`, so the last line of
+the converter's `signoff run` is SIGNOFF OPEN. The core configuration ends in SIGNOFF PASS.
 
 One converter transient on the extracted core (the convert bench at 16 nA, typical, with the control
 cosimulated) took 245 CPU seconds, measured with `/usr/bin/time` on `signoff sim` while other runs
@@ -77,9 +89,10 @@ schematic transient had taken 163 CPU seconds on an idle machine. The whole `.ci
 
 The project needs the tools of an IHP SG13G2 analog flow on the PATH: ngspice 45 with the kit's
 PSP models under `$PDK_ROOT/ihp-sg13g2`, Verilator and ngspice's vlnggen script for the
-cosimulated control, Yosys for the control's mapped netlist, KLayout with its Python module for the
-kit's PCells, Magic and netgen for extraction and LVS, Python 3.11 with numpy, pytest and gdstk, and
-`signoff`, which runs every bench at the corners and holds each figure to the specification.
+cosimulated control, Yosys for the control's mapped netlist, Icarus Verilog 13 and OpenSTA for the
+control's testbenches, KLayout with its Python module for the kit's PCells, Magic and netgen for
+extraction and LVS, Python 3.11 with numpy, pytest and gdstk, and `signoff`, which runs every bench
+at the corners and holds each figure to the specification.
 The specification names scipy too, and no code here imports it, so it is not installed. Only a
 report whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list, `signoff/pending`, which `.ci/run` prints.
@@ -102,6 +115,7 @@ Longer runs, recorded rather than run in CI:
 | `make mismatch28` | convert at 28 nA, typical, 16 mismatch samples, into results/mismatch28.txt |
 | `make crossings` | convert at 16 and 28 nA on the extracted core, and the tripgen, steer and comparator benches, at the three corners and the six crossings of analysis/crossings.toml, into results/crossings.txt |
 | `make layout-png` | draws the core and renders doc/core_layout.png |
+| `make logic` | the logic bench by hand, into build/logic/bench; `make logic-case` reruns one case |
 
 ## Layout of the repository
 
@@ -110,6 +124,8 @@ Longer runs, recorded rather than run in CI:
 | spice/ | one subcircuit a block: steer, comparator, tripgen, bias, core, maznanocount |
 | layout/ | the gdstk script that draws the core into build/layout/core.gds, and its picture renderer |
 | rtl/ | conversion control `ctrl` and its cosimulation wrapper |
+| tb/ | the control's self-checking testbench and its reset test |
+| model/ | loop timing record, the control's event-level model and the testbench's case files |
 | benches/ | ngspice decks of the converter and its blocks |
 | analysis/ | extraction of codes, periods and ratio error, and the command benches |
 | sizing/ | gm/ID, comparator delay and mirror matching sweeps, with their generated tables |
