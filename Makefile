@@ -7,7 +7,7 @@ SIGNOFF_SIM := signoff sim signoff/maznanocount.toml
 
 .PHONY: all demo test pytest signoff trim overrange clean
 
-all: cosim layout
+all: cosim layout flow
 
 include mk/*.mk
 

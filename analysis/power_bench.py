@@ -1,12 +1,11 @@
-"""Power of the converter with 32 nA in: analog from the supply, logic from the mapped control."""
+"""Power of the converter with 32 nA in: analog from the supply, logic from OpenSTA on the routed control."""
 
 import os
-import subprocess
 import sys
 
 import numpy as np
 
-from analysis import decks
+from analysis import decks, sta
 from analysis.convert_figures import SIGNALS
 from analysis.edges import WaveformError, conversion, crossings, read_table
 
@@ -22,21 +21,9 @@ def analog_power(table, vdd, start, stop):
     return vdd * charge / (time[inside][-1] - time[inside][0])
 
 
-def logic_power(f_cmp_i, f_cmp_r, f_clk):
-    done = subprocess.run([sys.executable, os.path.join(decks.ROOT, "analysis", "logic_power.py"),
-                           "--f-cmp-i", str(float(f_cmp_i)), "--f-cmp-r", str(float(f_cmp_r)),
-                           "--f-clk", str(float(f_clk))], capture_output=True, text=True, cwd=decks.ROOT)
-    if done.returncode != 0:
-        raise RuntimeError(f"logic_power failed: {done.stderr.strip()}")
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition("=")
-        if name.strip() == "logic_uw":
-            return float(value)
-    raise RuntimeError("logic_power printed no logic_uw line")
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
+    sta.build_flow()
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = decks.convert_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                               {"iin": IIN})
@@ -53,10 +40,12 @@ def main():
     f_cmp_r = 32 / window
 
     analog = analog_power(table, vdd, result.t_start, result.t_stop) * 1e6
-    logic = logic_power(f_cmp_i, f_cmp_r, F_CLK)
+    logic = sta.power({"cmp_i": f_cmp_i, "cmp_r": f_cmp_r, "clk": F_CLK}, folder)
     print(f"analog_uw = {analog:.6g}")
-    print(f"logic_uw = {logic:.6g}")
-    print(f"total_uw = {analog + logic:.6g}")
+    print(f"logic_uw = {logic['logic_uw']:.6g}")
+    print(f"total_uw = {analog + logic['logic_uw']:.6g}")
+    print(f"logic_leak_uw = {logic['logic_leak_uw']:.6g}")
+    print(f"logic_clock_uw = {logic['logic_clock_uw']:.6g}")
     print(f"f_cmp_i_khz = {f_cmp_i / 1e3:.6g}")
     print(f"f_cmp_r_khz = {f_cmp_r / 1e3:.6g}")
     return 0
@@ -65,6 +54,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (decks.SimulationError, WaveformError, RuntimeError, KeyError) as error:
+    except (decks.SimulationError, WaveformError, sta.StaError, RuntimeError, KeyError) as error:
         print(f"power_bench: {error}", file=sys.stderr)
         sys.exit(1)

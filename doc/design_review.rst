@@ -73,7 +73,8 @@ First review
      - The control was budgeted at 20 nW, while its flip-flops and gates draw 75 to 90 nW.
      - low
      - Budgeted at 0.1 uW.
-     - Power bench (``power.logic_uw`` from the netlist mapped on sg13g2_stdcell).
+     - Power bench (``power.logic_uw`` from the OpenSTA power report of the routed control at the
+       typical Liberty).
 
 Second review
 -------------

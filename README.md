@@ -47,7 +47,7 @@ to `build/signoff/maznanocount/spec/table.md` and `build/signoff/core/spec/table
 | least rate_sps, 4 to 28 nA | 422 | 289 | 672 | at least 225 S/s |
 | change of T_R from 4 to 28 nA (window bench) | 0.08 % | 0.20 % | 0.74 % | project row, at most 1 % |
 | ratio error of the free-running loops around the core, 16 nA | -0.082 | -0.068 | +0.069 | at most 1 LSB |
-| total power at 32 nA (analog + logic) | 1.022 uW (0.906 + 0.116) | | | at most 1.3 uW |
+| total power at 32 nA (analog + logic) | 1.111 uW (0.906 + 0.205) | | | at most 1.3 uW |
 | start-up time | 287 us | 317 us | 220 us | at most 1000 us |
 | ratio_error_lsb at 16 nA, 16 mismatch samples | -0.224 to +0.181 | | | word error at most 1 LSB |
 
@@ -56,6 +56,33 @@ and the planted layout fault (the input pair's well tied to `vdd`) fails LVS. Ev
 on a code edge, so an analog count a few hundredths below n reads n - 1 and gives an abs_error_lsb
 of exactly 1. ratio_error_lsb, taken before the floor, shows the margin.
 
+The power row alone was run again with `signoff sim signoff/maznanocount.toml power --corner tt`
+once the control's figure came from its routed netlist. The control is run through the kit's stock
+OpenROAD flow (`make flow`, with flow/config.mk and flow/ctrl.sdc), which synthesizes, places,
+builds the three clock trees, routes and extracts `ctrl` into build/flow. Each of `cmp_i`, `cmp_r`
+and `clk` is constrained at its fastest rate (1, 20 and 30.5 us), the three are asynchronous to each
+other, and every delay is derated by 5 %. The flow bench times the routed netlist with its SPEF again
+in OpenSTA, at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in one run, and
+fails when any of the three clocks has no timed endpoint. OpenSTA reads the Liberty under
+`$PDK_ROOT` (revision 0.1.4), while the flow sizes and repairs with its platform's copies (0.1.3). The flow's own `make lvs` fails as
+installed and is not run.
+
+| Figure of the routed control | Value | Limit |
+|---|---|---|
+| detailed-route DRC and antenna violations | 0 | 0 |
+| worst setup slack | 749.3 ns (`park_i` output, slow) | at least 0 |
+| worst hold slack | 0.123 ns (`toggle_sync`, fast) | at least 0 |
+| timed endpoints, each check and corner | 64 | |
+| logic power at 32 nA, typical | 0.205 uW (0.063 uW leakage, 0.036 uW clock trees) | plan budget 0.1 uW |
+
+The logic power is OpenSTA's report on the routed netlist with the typical Liberty (1.2 V, 25 C),
+the clocks at the comparator rates of the power bench's run on the extracted core (27.0 kHz at
+`cmp_i`, 27.9 kHz at `cmp_r`) and 32.768 kHz at `clk`, and one transition in ten clock edges at
+every flip-flop output. It is above the plan's budget and stands in `signoff/pending`. The flow
+took 212 to 265 CPU seconds from clean in three runs (`make flow` under `/usr/bin/time`, two
+threads, other jobs sharing the machine), most of it in the pin access of global and detailed
+routing, and each OpenSTA run takes under half a CPU second.
+
 `make crossings` (results/crossings.txt, extracted core) runs the convert bench at 16 and 28 nA at
 the three corners and at six crossings of the MOS, passive, supply and temperature ranges
 (analysis/crossings.toml). There ratio_error_lsb lies between -0.315 (`ff` MOS, `wcs` passives,
@@ -63,7 +90,7 @@ the three corners and at six crossings of the MOS, passive, supply and temperatu
 budget of the delay residual. `make mismatch28` (results/mismatch28.txt) was run on the schematic
 core before the rhigh bias, and gave 0.169 LSB sigma at 28 nA with every word within 1 LSB.
 
-The model rows, the logic bench, the reset test and the flow are not built yet and stand in
+The model rows, the logic bench and the reset test are not built yet and stand in
 `signoff/pending`, so the last line of the converter's `signoff run` is SIGNOFF OPEN. The core
 configuration ends in SIGNOFF PASS.
 
@@ -77,9 +104,10 @@ schematic transient had taken 163 CPU seconds on an idle machine. The whole `.ci
 
 The project needs the tools of an IHP SG13G2 analog flow on the PATH: ngspice 45 with the kit's
 PSP models under `$PDK_ROOT/ihp-sg13g2`, Verilator and ngspice's vlnggen script for the
-cosimulated control, Yosys for the control's mapped netlist, KLayout with its Python module for the
-kit's PCells, Magic and netgen for extraction and LVS, Python 3.11 with numpy, pytest and gdstk, and
-`signoff`, which runs every bench at the corners and holds each figure to the specification.
+cosimulated control, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA
+(`sta`) for the routed control, KLayout with its Python module for the kit's PCells, Magic and
+netgen for extraction and LVS, Python 3.11 with numpy, pytest and gdstk, and `signoff`, which runs
+every bench at the corners and holds each figure to the specification.
 The specification names scipy too, and no code here imports it, so it is not installed. Only a
 report whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list, `signoff/pending`, which `.ci/run` prints.
@@ -89,7 +117,8 @@ is on the pending list, `signoff/pending`, which `.ci/run` prints.
 On a fresh clone:
 
 ```
-make demo    # builds the cosimulated control, then one conversion at 16 nA, typical, and prints the code
+make demo    # builds the cosimulated control, the core layout and the routed control, then one
+             # conversion at 16 nA, typical, and prints the code
 make test    # pytest, then signoff run on each configuration in signoff/ (what .ci/run calls)
 ```
 
@@ -110,11 +139,12 @@ Longer runs, recorded rather than run in CI:
 | spice/ | one subcircuit a block: steer, comparator, tripgen, bias, core, maznanocount |
 | layout/ | the gdstk script that draws the core into build/layout/core.gds, and its picture renderer |
 | rtl/ | conversion control `ctrl` and its cosimulation wrapper |
+| flow/ | design configuration and constraints of `ctrl` for the stock OpenROAD flow, and the OpenSTA scripts of its timing and power |
 | benches/ | ngspice decks of the converter and its blocks |
 | analysis/ | extraction of codes, periods and ratio error, and the command benches |
 | sizing/ | gm/ID, comparator delay and mirror matching sweeps, with their generated tables |
 | signoff/ | the converter and core configurations, their locked limits and the pending list |
 | results/ | recorded runs of the make targets, each with the command that generated it |
-| mk/ | make rules of the cosimulated control, the layout and the recorded runs |
+| mk/ | make rules of the cosimulated control, the layout, the flow and the recorded runs |
 | doc/ | design review table, design notes and the core's layout picture |
 | tests/ | pytest tests, with the inputs they read in tests/cases/ and planted faults in tests/faults/ |
