@@ -7,7 +7,6 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from analysis import logic_power
 from model import control, stimulus
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -20,7 +19,9 @@ SDF = os.path.join(BUILD, "ctrl_gate.sdf")
 ICARUS_CELLS = os.path.join(BUILD, "sg13g2_stdcell_icarus.v")
 CELL_MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
                            "sg13g2_stdcell", "verilog")
-LIBERTY = logic_power.LIBERTY
+LIBERTY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
+                       "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
+TOP = "ctrl"
 
 CASE_FIGURES = ("words", "expected_words", "lower_words", "valid_shift_ps", "releases",
                 "release_delay_ps", "near_edges", "closest_lead_ps", "failures")
@@ -35,6 +36,27 @@ RELEASE_DELAY = (1, 1000)
 
 class BenchError(Exception):
     pass
+
+
+def synthesize(source, liberty, netlist):
+    yosys = tool("yosys")
+    os.makedirs(os.path.dirname(netlist), exist_ok=True)
+    log = os.path.splitext(netlist)[0] + ".log"
+    script = "; ".join([
+        f"read_slang {source} --top {TOP}",
+        f"synth -top {TOP} -flatten",
+        f"dfflibmap -liberty {liberty}",
+        f"abc -liberty {liberty}",
+        "opt_clean -purge",
+        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
+        f"write_verilog -noattr -noexpr {netlist}",
+    ])
+    if os.path.exists(netlist):
+        os.remove(netlist)
+    done = subprocess.run([yosys, "-q", "-l", log, "-p", script], capture_output=True, text=True)
+    if done.returncode != 0 or not os.path.exists(netlist):
+        tail = "\n".join((done.stderr or done.stdout).strip().splitlines()[-5:])
+        raise BenchError(f"synthesis failed (log {log}):\n{tail}")
 
 
 def tool(name):
@@ -100,7 +122,7 @@ def write_sdf(netlist, liberty, sdf):
         handle.write("\n".join([
             f"read_liberty {liberty}",
             f"read_verilog {netlist}",
-            f"link_design {logic_power.TOP}",
+            f"link_design {TOP}",
             "set_input_transition 0.1 [all_inputs]",
             "set_load 0.005 [all_outputs]",
             f"write_sdf -include_typ -no_timestamp -no_version {raw}",
@@ -226,10 +248,7 @@ def bench(work, jobs):
         near[case.name] = case.near
 
     # mapped netlist, its delays and the cell models Icarus can read
-    try:
-        logic_power.synthesize(SOURCE, LIBERTY, NETLIST)
-    except logic_power.PowerError as error:
-        raise BenchError(str(error)) from error
+    synthesize(SOURCE, LIBERTY, NETLIST)
     write_sdf(NETLIST, LIBERTY, SDF)
     icarus_cells(os.path.join(CELL_MODELS, "sg13g2_stdcell.v"), ICARUS_CELLS)
     compile_benches(work)
