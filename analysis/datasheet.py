@@ -63,8 +63,10 @@ class Figures:
     def over(self, bench, name, point="", corners=CORNERS):
         return [self.get(bench, corner, name, point) for corner in corners]
 
-    def points(self, bench, corner):
-        found = {point for (b, c, point, _) in self.values if b == bench and c == corner}
+    def points(self, bench, corner, name=None):
+        """Points of a bench at a corner, those that printed a figure if it is named."""
+        found = {point for (b, c, point, figure) in self.values
+                 if b == bench and c == corner and name in (None, figure)}
         return sorted(found, key=lambda point: float(point.split("=")[1]) if point else 0.0)
 
 
@@ -96,8 +98,11 @@ def characteristics(measured, model):
     point = {iin: f"iin={iin:g}" for iin in (4e-9, 16e-9, 28e-9)}
     word_error = [max(measured.get("convert", corner, "abs_error_lsb", point[iin])
                       for iin in point) for corner in CORNERS]
+    # at 1 nA the window can hold a single input edge, which gives no ratio of periods
     ratio = {corner: [measured.get("convert", corner, "ratio_error_lsb", p)
-                      for p in measured.points("convert", corner)] for corner in CORNERS}
+                      for p in measured.points("convert", corner, "ratio_error_lsb")
+                      if float(p.split("=")[1]) >= 4e-9]
+             for corner in CORNERS}
     ratio_low = [min(values) for values in ratio.values()]
     ratio_high = [max(values) for values in ratio.values()]
     rates = [min(measured.get("convert", corner, "rate_sps", p)
@@ -108,7 +113,7 @@ def characteristics(measured, model):
         ["Resolution", "", "", "5 bits and ``ovf``", "", "", "design"],
         ["Word error, \\|code - floor(32 i_I / I_R)\\|", "4, 16 and 28 nA, trim 4",
          *spread(word_error), "LSB", EXTRACTED],
-        ["Ratio error before the floor", "1 to 31 nA, trim 4", number(min(ratio_low)),
+        ["Ratio error before the floor", "4 to 31 nA, trim 4", number(min(ratio_low)),
          number(min(ratio["tt"])) + " to " + number(max(ratio["tt"])), number(max(ratio_high)),
          "LSB", EXTRACTED],
         ["Reference period T_R", "16 nA", *spread(measured.over("convert", "t_r_us", point[16e-9])),

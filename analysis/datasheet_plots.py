@@ -59,7 +59,7 @@ def ratio_plot(path):
     measured = Figures("results/characterization.csv")
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for corner in CORNERS:
-        points = measured.points("convert", corner)
+        points = measured.points("convert", corner, "ratio_error_lsb")
         inputs = [float(point.split("=")[1]) * 1e9 for point in points]
         errors = [measured.get("convert", corner, "ratio_error_lsb", point) for point in points]
         axis.plot(inputs, errors, "o-", color=STYLE[corner], label=corner)
