@@ -72,8 +72,36 @@ def draw_parts(count, seed):
             for _ in range(count)]
 
 
+class Side:
+    """Ramp capacitance, steering gains and comparator delays of one loop."""
+
+    def __init__(self, capacitance, steer_iin, source_gain, sink_gain, slope, delay_rise, delay_fall):
+        self.capacitance = capacitance
+        self.steer_iin = steer_iin
+        self.source_gain = source_gain
+        self.sink_gain = sink_gain
+        self.slope = slope
+        self.delay_rise = delay_rise
+        self.delay_fall = delay_fall
+
+    def gains(self, current):
+        return (np.interp(current, self.steer_iin, self.source_gain),
+                np.interp(current, self.steer_iin, self.sink_gain))
+
+    def delays(self, slope):
+        # delay against slope is close to a power law, so interpolate on a log axis
+        position = np.log(slope)
+        axis = np.log(self.slope)
+        return (np.interp(position, axis, self.delay_rise),
+                np.interp(position, axis, self.delay_fall))
+
+
 class Blocks:
-    """Block figures of one corner, interpolated between the measured points."""
+    """Block figures of one corner, interpolated between the measured points.
+
+    The reference loop takes its own capacitance, gains at I_R and comparator delays where the
+    block runs give them under "reference", and the input loop's otherwise.
+    """
 
     def __init__(self, params):
         try:
@@ -89,17 +117,30 @@ class Blocks:
             self.vth_hi_r = self._values(thresholds["vth_hi_r_v"], self.threshold_iin)
             self.vth_hi_i = self._values(thresholds["vth_hi_i_v"], self.threshold_iin)
             steer = params["steer"]
-            self.steer_iin = self._axis(steer["iin_a"], "steer")
-            self.source_gain = self._values(steer["source_gain"], self.steer_iin)
-            self.sink_gain = self._values(steer["sink_gain"], self.steer_iin)
+            steer_iin = self._axis(steer["iin_a"], "steer")
             comparator = params["comparator"]
-            self.slope = self._axis(comparator["slope_v_per_s"], "comparator")
-            self.delay_rise = self._values(comparator["delay_rise_s"], self.slope)
-            self.delay_fall = self._values(comparator["delay_fall_s"], self.slope)
+            slope = self._axis(comparator["slope_v_per_s"], "comparator")
+            self.input = Side(self.capacitance, steer_iin,
+                              self._values(steer["source_gain"], steer_iin),
+                              self._values(steer["sink_gain"], steer_iin), slope,
+                              self._values(comparator["delay_rise_s"], slope),
+                              self._values(comparator["delay_fall_s"], slope))
+            self.reference = self.input
+            if "reference" in params:
+                own = params["reference"]
+                theirs = own["comparator"]
+                slope = self._axis(theirs["slope_v_per_s"], "reference comparator")
+                gains_at = np.array([self.iref, 2 * self.iref])
+                self.reference = Side(float(own["ramp_capacitance_f"]), gains_at,
+                                      np.full(2, float(own["source_gain"])),
+                                      np.full(2, float(own["sink_gain"])), slope,
+                                      self._values(theirs["delay_rise_s"], slope),
+                                      self._values(theirs["delay_fall_s"], slope))
             self.noise_rms = float(params["noise"]["input_rms_v"])
         except (KeyError, TypeError, ValueError) as error:
             raise ParameterError(f"block parameters: {error!r}") from None
-        if not (self.capacitance > 0 and self.iref > 0 and self.noise_rms >= 0):
+        if not (self.capacitance > 0 and self.reference.capacitance > 0 and self.iref > 0
+                and self.noise_rms >= 0):
             raise ParameterError("block parameters: capacitance, reference or noise out of range")
         if np.any(self.vth_hi_r <= self.vth_lo):
             raise ParameterError("block parameters: upper threshold below vth_lo")
@@ -123,17 +164,6 @@ class Blocks:
                 np.interp(iin, self.threshold_iin, self.vth_hi_r),
                 np.interp(iin, self.threshold_iin, self.vth_hi_i))
 
-    def gains(self, current):
-        return (np.interp(current, self.steer_iin, self.source_gain),
-                np.interp(current, self.steer_iin, self.sink_gain))
-
-    def delays(self, slope):
-        # delay against slope is close to a power law, so interpolate on log axes
-        position = np.log(slope)
-        axis = np.log(self.slope)
-        return (np.interp(position, axis, self.delay_rise),
-                np.interp(position, axis, self.delay_fall))
-
 
 @dataclass(frozen=True)
 class Ramp:
@@ -143,20 +173,20 @@ class Ramp:
     slope_down: float
 
 
-def ramp(blocks, current, window, draw):
+def ramp(side, leakage, current, window, draw):
     """One loop's turning points.
 
     The ramp rises at (g_src i + i_leak) / C and falls at (g_snk i - i_leak) / C. Each
     comparator trips a delay after its threshold, so each turning point overshoots by
     slope x delay and the swing between turning points is the window plus both overshoots.
     """
-    source_gain, sink_gain = blocks.gains(current)
-    capacitance = blocks.capacitance * draw.capacitance
-    slope_up = (source_gain * draw.source_gain * current + blocks.leakage) / capacitance
-    slope_down = (sink_gain * draw.sink_gain * current - blocks.leakage) / capacitance
+    source_gain, sink_gain = side.gains(current)
+    capacitance = side.capacitance * draw.capacitance
+    slope_up = (source_gain * draw.source_gain * current + leakage) / capacitance
+    slope_down = (sink_gain * draw.sink_gain * current - leakage) / capacitance
     if slope_up <= 0 or slope_down <= 0:
         return None
-    delay_rise, delay_fall = blocks.delays(slope_up)[0], blocks.delays(slope_down)[1]
+    delay_rise, delay_fall = side.delays(slope_up)[0], side.delays(slope_down)[1]
     swing = (window + slope_up * (delay_rise + draw.delay_s)
              + slope_down * (delay_fall + draw.delay_s))
     rise = swing / slope_up
@@ -174,11 +204,11 @@ def loops(blocks, iin, part=NOMINAL, trim=None):
     """Both loops' ramps at an input current, or None for the input loop that never turns."""
     trim = blocks.trim if trim is None else trim
     vth_lo, vth_hi_r, _ = blocks.thresholds(iin)
-    reference = ramp(blocks, blocks.iref, vth_hi_r - vth_lo, part.reference)
+    reference = ramp(blocks.reference, blocks.leakage, blocks.iref, vth_hi_r - vth_lo, part.reference)
     if reference is None:
         raise ParameterError("the reference loop does not turn")
     window = vth_hi_r - vth_lo + compensation(blocks, iin, part, trim)
-    inner = ramp(blocks, iin, window, part.input) if iin > 0 else None
+    inner = ramp(blocks.input, blocks.leakage, iin, window, part.input) if iin > 0 else None
     return reference, inner
 
 
