@@ -82,7 +82,7 @@ def run(script, variables, log):
     if sta is None:
         raise StaError("sta not found on PATH")
     for name, path in variables.items():
-        if name.startswith(("LIBERTY_", "FLOW_")) and not os.path.isfile(path):
+        if name.startswith(("LIBERTY_", "FLOW_", "ACTIVITY_VCD")) and not os.path.isfile(path):
             raise StaError(f"{name}: no file {path}")
     env = dict(os.environ, **{name: str(value) for name, value in variables.items()})
     done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", script], capture_output=True,
@@ -224,9 +224,52 @@ def parse_power(text):
     return {
         "logic_uw": total * 1e6,
         "logic_leak_uw": leakage * 1e6,
+        "logic_internal_uw": internal * 1e6,
+        "logic_switching_uw": switching * 1e6,
         "logic_dynamic_uw": (internal + switching) * 1e6,
         "logic_clock_uw": rows["Clock"][3] * 1e6,
     }
+
+
+def check_activity(text):
+    """Pins annotated from the VCD; fails unless every pin of the netlist is among them.
+
+    en and rst_n are static, so a pin left to OpenSTA's propagation gets next to no
+    activity and would lower the figure without a warning.
+    """
+    read = re.findall(r"^Annotated (\d+) pin activities\.$", text, re.M)
+    if len(read) != 1:
+        raise StaError("no VCD annotation count in the sta output")
+    lines = text.splitlines()
+    counts = {}
+    unannotated = None
+    for index, line in enumerate(lines):
+        match = re.fullmatch(r"(vcd|saif|input|unannotated)\s+(\d+)", line.strip())
+        if match:
+            if match.group(1) in counts:
+                raise StaError(f"activity annotation reports {match.group(1)} twice")
+            counts[match.group(1)] = int(match.group(2))
+        elif line.strip() == "Unannotated pins:":
+            unannotated = []
+            for following in lines[index + 1:]:
+                if not following.startswith(" ") or not following.strip():
+                    break
+                unannotated.append(following.strip())
+    if "unannotated" not in counts or unannotated is None:
+        raise StaError("no activity annotation report in the sta output")
+    if len(unannotated) != counts["unannotated"]:
+        raise StaError(f"activity annotation lists {len(unannotated)} pins, "
+                       f"says {counts['unannotated']}")
+    annotated = counts.get("vcd", 0)
+    if annotated == 0 or annotated != int(read[0]):
+        raise StaError(f"{annotated} pins annotated from the VCD, the reader says {read[0]}")
+    if set(counts) != {"vcd", "unannotated"}:
+        others = ", ".join(sorted(set(counts) - {"vcd", "unannotated"}))
+        raise StaError(f"pins annotated from {others} besides the VCD")
+    if unannotated:
+        raise StaError(f"{len(unannotated)} of {annotated + len(unannotated)} pins have no "
+                       f"simulated activity, e.g. {', '.join(unannotated[:5])}")
+    return annotated
 
 
 def parse_registers(text):
@@ -254,21 +297,31 @@ def timing(folder):
     return sections, worst(sections, "setup"), worst(sections, "hold")
 
 
-def power(rates, folder):
-    if set(rates) != set(CLOCKS):
+def power(vcd, scope, clocks, folder):
+    """Power at typical with the activity of a VCD of the routed netlist.
+
+    clocks gives each clock's frequency in Hz and duty as the VCD shows them.
+    """
+    if set(clocks) != set(CLOCKS):
         raise StaError(f"power needs the rates of {', '.join(CLOCKS)}")
-    for clock, rate in rates.items():
-        if not rate > 0:
-            raise StaError(f"rate of {clock} is {rate}, not positive")
-    os.makedirs(folder, exist_ok=True)
-    text = run(POWER_SCRIPT, {
+    variables = {
         "LIBERTY_TYPICAL": LIBERTY["typical"], "FLOW_NETLIST": routed("6_final.v"),
-        "FLOW_SPEF": routed("6_final.spef"),
-        "F_CMP_I": repr(float(rates["cmp_i"])), "F_CMP_R": repr(float(rates["cmp_r"])),
-        "F_CLK": repr(float(rates["clk"])),
-    }, os.path.join(folder, "power.log"))
+        "FLOW_SPEF": routed("6_final.spef"), "ACTIVITY_VCD": os.path.abspath(vcd),
+        "ACTIVITY_SCOPE": scope,
+    }
+    for clock, (frequency, duty) in clocks.items():
+        if not frequency > 0:
+            raise StaError(f"rate of {clock} is {frequency}, not positive")
+        if not 0 < duty < 1:
+            raise StaError(f"duty of {clock} is {duty}, not between 0 and 1")
+        variables[f"F_{clock.upper()}"] = repr(float(frequency))
+        variables[f"DUTY_{clock.upper()}"] = repr(float(duty))
+    os.makedirs(folder, exist_ok=True)
+    text = run(POWER_SCRIPT, variables, os.path.join(folder, "power.log"))
     check_annotation(text)
+    annotated = check_activity(text)
     registers = parse_registers(text)
     figures = parse_power(text)
     figures["flops"] = registers["all"]
+    figures["annotated_pins"] = annotated
     return figures

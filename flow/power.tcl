@@ -2,10 +2,15 @@ read_liberty $::env(LIBERTY_TYPICAL)
 read_verilog $::env(FLOW_NETLIST)
 link_design ctrl
 
-# clocks at the rates of the converter run
-create_clock -name cmp_i -period [expr {1e9 / $::env(F_CMP_I)}] [get_ports cmp_i]
-create_clock -name cmp_r -period [expr {1e9 / $::env(F_CMP_R)}] [get_ports cmp_r]
-create_clock -name clk   -period [expr {1e9 / $::env(F_CLK)}]   [get_ports clk]
+# OpenSTA takes the activity of every clock-network pin from its clock and not from the
+# VCD, so each clock is given the rate and duty that its port shows in the dump. The input
+# clock is slower than the loop's own rate, because the loop is parked between windows.
+foreach clock {cmp_i cmp_r clk} {
+  set name [string toupper $clock]
+  set period [expr {1e9 / $::env(F_$name)}]
+  set high [expr {$period * $::env(DUTY_$name)}]
+  create_clock -name $clock -period $period -waveform [list 0 $high] [get_ports $clock]
+}
 set_clock_groups -asynchronous -group {cmp_i} -group {cmp_r} -group {clk}
 set_propagated_clock [all_clocks]
 read_spef $::env(FLOW_SPEF)
@@ -13,19 +18,12 @@ read_spef $::env(FLOW_SPEF)
 report_units
 report_parasitic_annotation -report_unannotated
 
-# en and rst_n stay high through a conversion
-set_power_activity -input_ports {en rst_n} -density 0 -duty 1
+# activity of every pin from the gate-level run
+read_vcd -scope $::env(ACTIVITY_SCOPE) $::env(ACTIVITY_VCD)
+report_activity_annotation -report_unannotated
 
-# Static inputs leave every flop output at zero activity after propagation, so each
-# flop output is given one transition in ten edges of its own clock. Over a conversion
-# the Gray input counter moves one of its eight bits an edge and the period counter
-# about two of its five, so the two comparator domains average near 0.1 a flop, and
-# the host domain far less.
 foreach clock {cmp_i cmp_r clk} {
-  set outputs [all_registers -clock [get_clocks $clock] -output_pins]
-  puts "registers $clock [llength $outputs]"
-  set period [get_property [get_clocks $clock] period]
-  set_power_activity -pins $outputs -density [expr {0.1 / $period}]
+  puts "registers $clock [llength [all_registers -clock [get_clocks $clock] -output_pins]]"
 }
 puts "registers all [llength [all_registers -output_pins]]"
 

@@ -178,6 +178,8 @@ def test_power_known_answer():
     figures = sta.parse_power(UNITS + POWER)
     assert figures["logic_uw"] == pytest.approx(0.210)
     assert figures["logic_leak_uw"] == pytest.approx(0.066)
+    assert figures["logic_internal_uw"] == pytest.approx(0.121)
+    assert figures["logic_switching_uw"] == pytest.approx(0.023)
     assert figures["logic_dynamic_uw"] == pytest.approx(0.144)
     assert figures["logic_clock_uw"] == pytest.approx(0.038)
 
@@ -208,9 +210,74 @@ def test_register_outside_every_clock_fails():
         sta.parse_registers(REGISTERS.replace("all 54", "all 55"))
 
 
+CLOCKS = {"cmp_i": (25.7e3, 0.52), "cmp_r": (27.9e3, 0.5), "clk": (32768.0, 0.5)}
+
+
 def test_power_rejects_a_zero_rate(tmp_path):
+    clocks = dict(CLOCKS, cmp_i=(0.0, 0.5))
     with pytest.raises(sta.StaError, match="not positive"):
-        sta.power({"cmp_i": 0.0, "cmp_r": 28e3, "clk": 32768.0}, str(tmp_path))
+        sta.power(str(tmp_path / "ctrl.vcd"), "ctrl_tb/dut", clocks, str(tmp_path))
+
+
+@pytest.mark.parametrize("duty", [0.0, 1.0])
+def test_power_rejects_a_still_clock(tmp_path, duty):
+    clocks = dict(CLOCKS, clk=(32768.0, duty))
+    with pytest.raises(sta.StaError, match="duty of clk"):
+        sta.power(str(tmp_path / "ctrl.vcd"), "ctrl_tb/dut", clocks, str(tmp_path))
+
+
+def test_power_needs_every_clock(tmp_path):
+    clocks = {name: CLOCKS[name] for name in ("cmp_i", "cmp_r")}
+    with pytest.raises(sta.StaError, match="rates of"):
+        sta.power(str(tmp_path / "ctrl.vcd"), "ctrl_tb/dut", clocks, str(tmp_path))
+
+
+# activity annotation
+
+ACTIVITY = """Annotated 1002 pin activities.
+vcd          1002
+unannotated     0
+Unannotated pins:
+"""
+
+
+def test_activity_known_answer():
+    assert sta.check_activity(ANNOTATION + ACTIVITY + REGISTERS + POWER) == 1002
+
+
+def test_unannotated_pins_fail():
+    text = ACTIVITY.replace("1002 pin", "1000 pin").replace("vcd          1002",
+                                                           "vcd          1000")
+    text = text.replace("unannotated     0", "unannotated     2") + " _395_/Q\n _396_/Q\n"
+    with pytest.raises(sta.StaError, match="2 of 1002 pins .* _395_/Q"):
+        sta.check_activity(text)
+
+
+def test_nothing_annotated_fails():
+    text = "Annotated 0 pin activities.\nunannotated  1002\nUnannotated pins:\n" + "".join(
+        f" _{number}_/A\n" for number in range(1002))
+    with pytest.raises(sta.StaError, match="0 pins annotated"):
+        sta.check_activity(text)
+
+
+def test_other_activity_origin_fails():
+    text = ACTIVITY.replace("vcd          1002", "vcd          1000\ninput           2")
+    text = text.replace("1002 pin", "1000 pin")
+    with pytest.raises(sta.StaError, match="input"):
+        sta.check_activity(text)
+
+
+@pytest.mark.parametrize("text, message", [
+    (ACTIVITY.replace("Annotated 1002 pin activities.\n", ""), "annotation count"),
+    (ACTIVITY.replace("unannotated     0\n", ""), "no activity annotation report"),
+    (ACTIVITY.replace("Unannotated pins:\n", ""), "no activity annotation report"),
+    (ACTIVITY.replace("vcd          1002", "vcd          10O2"), "0 pins annotated"),
+    (ACTIVITY.replace("unannotated     0", "unannotated     1"), "lists 0 pins, says 1"),
+    (ACTIVITY + ACTIVITY, "annotation count"),
+])
+def test_missing_or_garbled_activity_report_fails(text, message):
+    with pytest.raises(sta.StaError, match=message):
+        sta.check_activity(text)
 
 
 def test_missing_sta_fails(tmp_path, monkeypatch):

@@ -47,7 +47,7 @@ to `build/signoff/maznanocount/spec/table.md` and `build/signoff/core/spec/table
 | least rate_sps, 4 to 28 nA | 422 | 289 | 672 | at least 225 S/s |
 | change of T_R from 4 to 28 nA (window bench) | 0.08 % | 0.20 % | 0.74 % | project row, at most 1 % |
 | ratio error of the free-running loops around the core, 16 nA | -0.082 | -0.068 | +0.069 | at most 1 LSB |
-| total power at 32 nA (analog + logic) | 1.111 uW (0.906 + 0.205) | | | at most 1.3 uW |
+| total power at 32 nA (analog + logic) | 1.101 uW (0.906 + 0.195) | | | at most 1.3 uW |
 | start-up time | 287 us | 317 us | 220 us | at most 1000 us |
 | ratio_error_lsb at 16 nA, 16 mismatch samples | -0.224 to +0.181 | | | word error at most 1 LSB |
 
@@ -57,7 +57,8 @@ on a code edge, so an analog count a few hundredths below n reads n - 1 and give
 of exactly 1. ratio_error_lsb, taken before the floor, shows the margin.
 
 The power row alone was run again with `signoff sim signoff/maznanocount.toml power --corner tt`
-once the control's figure came from its routed netlist. The control is run through the kit's stock
+once the control's figure came from its routed netlist, and again once that netlist's activity came
+from a gate-level run, which gave the logic power below. The control is run through the kit's stock
 OpenROAD flow (`make flow`, with flow/config.mk and flow/ctrl.sdc), which synthesizes, places,
 builds the three clock trees, routes and extracts `ctrl` into build/flow. Each of `cmp_i`, `cmp_r`
 and `clk` is constrained at its fastest rate (1, 20 and 30.5 us), the three are asynchronous to each
@@ -73,15 +74,28 @@ installed and is not run.
 | worst setup slack | 749.3 ns (`park_i` output, slow) | at least 0 |
 | worst hold slack | 0.123 ns (`toggle_sync`, fast) | at least 0 |
 | timed endpoints, each check and corner | 64 | |
-| logic power at 32 nA, typical | 0.205 uW (0.063 uW leakage, 0.036 uW clock trees) | plan budget 0.1 uW |
+| logic power at 32 nA, typical | 0.195 uW (0.062 uW leakage, 0.114 uW internal, 0.020 uW switching) | plan budget 0.1 uW |
 
-The logic power is OpenSTA's report on the routed netlist with the typical Liberty (1.2 V, 25 C),
-the clocks at the comparator rates of the power bench's run on the extracted core (27.0 kHz at
-`cmp_i`, 27.9 kHz at `cmp_r`) and 32.768 kHz at `clk`, and one transition in ten clock edges at
-every flip-flop output. It is above the plan's budget and stands in `signoff/pending`. The flow
+The logic power is OpenSTA's report on the routed netlist with the typical Liberty (1.2 V, 25 C)
+and the activity of a gate-level run. The power bench measures the comparator rates in the window
+of its converter run on the extracted core (26.98 kHz at `cmp_i`, 27.85 kHz at `cmp_r`). The final
+netlist of the flow then runs in Icarus with the kit's cell models and SDF delays from the typical
+Liberty, driven by tb/ctrl_tb.sv with the logic bench's loop timing at 32 nA and typical, each loop
+period set to its measured rate, `clk` at 32.768 kHz and `en` high. Four conversions follow the
+reset, the testbench checks their words against the model, and tb/ctrl_dump.sv dumps the control's
+nets and cell ports from the first release of `park_i` to the last stored word (4.96 ms).
+OpenSTA reads this VCD and fails unless it annotates every pin of the netlist (1002 pins), because
+with `en` and `rst_n` static a pin left to its propagation would get next to no activity. It takes
+the activity of clock-network pins from the clocks, so these are created at the rates and duty
+cycles that the ports show in the dump (25.73 kHz at `cmp_i`, lower than the loop's rate because the
+loop is parked between windows, 27.95 kHz at `cmp_r` and 32.79 kHz at `clk`). The flip-flops draw
+0.094 uW of internal power and the clock trees 0.036 uW. The final netlist holds no fill, decap or
+tap cells, which the flow keeps out of its Verilog, and no tie or antenna cells, which would run on
+the kit's own models. The figure is above the plan's budget and stands in `signoff/pending`. The
+gate-level run and the OpenSTA power run together took 0.78 CPU seconds in the power bench. The flow
 took 212 to 265 CPU seconds from clean in three runs (`make flow` under `/usr/bin/time`, two
 threads, other jobs sharing the machine), most of it in the pin access of global and detailed
-routing, and each OpenSTA run takes under half a CPU second.
+routing, and each OpenSTA timing run takes under half a CPU second.
 
 `make crossings` (results/crossings.txt, extracted core) runs the convert bench at 16 and 28 nA at
 the three corners and at six crossings of the MOS, passive, supply and temperature ranges
@@ -145,6 +159,7 @@ Longer runs, recorded rather than run in CI:
 | `make crossings` | convert at 16 and 28 nA on the extracted core, and the tripgen, steer and comparator benches, at the three corners and the six crossings of analysis/crossings.toml, into results/crossings.txt |
 | `make layout-png` | draws the core and renders doc/core_layout.png |
 | `make logic` | the logic bench by hand, into build/logic/bench; `make logic-case` reruns one case |
+| `make logic-power` | the gate-level activity run and the OpenSTA power of the control alone, at the comparator rates in `LOGIC_RATES` (Hz), into build/logic_power |
 
 ## Layout of the repository
 
@@ -153,7 +168,7 @@ Longer runs, recorded rather than run in CI:
 | spice/ | one subcircuit a block: steer, comparator, tripgen, bias, core, maznanocount |
 | layout/ | the gdstk script that draws the core into build/layout/core.gds, and its picture renderer |
 | rtl/ | conversion control `ctrl` and its cosimulation wrapper |
-| tb/ | the control's self-checking testbench and its reset test |
+| tb/ | the control's self-checking testbench, its reset test and the dump of its gate-level activity run |
 | model/ | loop timing record, the control's event-level model and the testbench's case files |
 | flow/ | design configuration and constraints of `ctrl` for the stock OpenROAD flow, and the OpenSTA scripts of its timing and power |
 | benches/ | ngspice decks of the converter and its blocks |
