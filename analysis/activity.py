@@ -39,7 +39,7 @@ def loop_timing(rates):
     for name in ("cmp_i", "cmp_r"):
         if not rates.get(name, 0) > 0:
             raise ActivityError(f"rate of {name} is {rates.get(name)}, not positive")
-    timing = stimulus.transistor_timing(CORNER, IIN)
+    timing = stimulus.model_timing(CORNER, IIN)
     if timing.input is None:
         raise ActivityError(f"no input loop at {IIN * 1e9:g} nA")
     return ConverterTiming(scaled(timing.reference, rates["cmp_r"]),

@@ -17,7 +17,7 @@ COLUMNS = {
 
 def figures(folder):
     values = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = os.path.join(folder, name)
         if os.path.exists(path):
             with open(path) as handle:

@@ -19,7 +19,7 @@ def write_sweep(path, inputs, codes, ovf, counts, errors):
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    params = block_runs.run(folder)
+    params = block_runs.plain(block_runs.run(folder))
     with open(os.path.join(folder, "model_params.json"), "w") as file:
         json.dump(params, file, indent=1)
     blocks = converter.Blocks(params)
@@ -43,6 +43,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (converter.ParameterError, KeyError, ValueError, OSError, RuntimeError) as error:
+    except (converter.ParameterError, block_runs.SimulationError, block_runs.FigureError, KeyError,
+            ValueError, OSError, RuntimeError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,6 @@
 import argparse
+import functools
+import json
 import math
 import os
 import sys
@@ -7,7 +9,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from model import control
+from model import control, converter
 from model.timing import ConverterTiming, LoopTiming
 
 FULL_SCALE_A = 32e-9
@@ -23,32 +25,39 @@ RANDOM_CASES = (("tt", 13e-9), ("ss_cold", 3e-9), ("ff_hot", 22e-9), ("tt", 0.3e
 WORDS = 4
 TRIES = 40
 
-# transistor figures of the reference loop (convert bench)
-REFERENCE_PERIOD_S = {"tt": 34.1e-6, "ss_cold": 49.9e-6, "ff_hot": 21.3e-6}
-JITTER_S = 2e-9
+PARAMS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "results",
+                      "model_params_{corner}.json")
 
 
 class CaseError(Exception):
     pass
 
 
-def transistor_timing(corner, iin):
-    """Loop timing at a corner and input current from the transistor runs.
+@functools.lru_cache(maxsize=None)
+def corner_blocks(corner):
+    try:
+        with open(PARAMS.format(corner=corner)) as file:
+            return converter.Blocks(json.load(file))
+    except (OSError, ValueError, converter.ParameterError) as error:
+        raise CaseError(f"no model parameters for corner {corner}: {error}") from None
 
-    The compensated converter makes the period ratio exact, so the input period is
-    T_R * 32 nA / iin. Zero input gives no input loop.
+
+def model_timing(corner, iin):
+    """Loop timing of the behavioural model at a corner, from its recorded block parameters.
+
+    Above the block runs' top input the input loop is a stress at the ideal ratio,
+    T_R * 32 nA / iin, which runs faster than the loop's own delays allow so that the edge
+    counter wraps within a window. Zero input gives no input loop.
     """
-    if corner not in REFERENCE_PERIOD_S:
-        raise CaseError(f"no transistor figures for corner {corner}")
     if iin < 0:
         raise CaseError(f"input current {iin} is negative")
-    period = REFERENCE_PERIOD_S[corner]
-    reference = LoopTiming(period, period / 2, period, JITTER_S)
-    if iin == 0:
-        return ConverterTiming(reference, None)
-    input_period = period * FULL_SCALE_A / iin
-    return ConverterTiming(reference, LoopTiming(input_period, input_period / 2, input_period,
-                                                 JITTER_S))
+    blocks = corner_blocks(corner)
+    timing = converter.timing(blocks, iin)
+    if iin <= blocks.threshold_iin[-1]:
+        return timing
+    period = FULL_SCALE_A / iin * timing.reference.period_s
+    return ConverterTiming(timing.reference, LoopTiming(period, period / 2, period,
+                                                        timing.input.jitter_s))
 
 
 def picoseconds(value):
@@ -180,7 +189,7 @@ def settled(name, build):
 
 def steady_case(name, corner, iin, words=WORDS):
     def build(seed):
-        case = start(name, transistor_timing(corner, iin), seed)
+        case = start(name, model_timing(corner, iin), seed)
         run = finish(case, words, seed, horizon(case, words))
         return (case, run) if hazard_free(run, ("window_end",)) else (None, run)
     case = settled(name, build)
@@ -191,7 +200,7 @@ def steady_case(name, corner, iin, words=WORDS):
 def enable_case(name):
     """en dropped during a window, raised while idle, dropped while armed, pulsed in a window."""
     def build(seed):
-        case = start(name, transistor_timing("tt", 16e-9), seed)
+        case = start(name, model_timing("tt", 16e-9), seed)
         period = case.timing.reference.period_s
         long = horizon(case, 8)
         case.reference_offsets = offsets(case.timing.reference, long, seed)
@@ -221,7 +230,7 @@ def enable_case(name):
 def reset_case(name):
     """rst_n asserted in a window, while parked and between a store and its valid."""
     def build(seed):
-        case = start(name, transistor_timing("tt", 16e-9), seed)
+        case = start(name, model_timing("tt", 16e-9), seed)
         period = case.timing.reference.period_s
         clock = on_grid(CLOCK_PERIOD_S)
         long = horizon(case, 8)
@@ -252,7 +261,7 @@ def reset_case(name):
 def random_case(name, corner, iin, mean_gap_s=0.8e-3, length_s=12e-3):
     """en and rst_n moved at random clock gaps, from the case's seed."""
     def build(seed):
-        case = start(name, transistor_timing(corner, iin), seed)
+        case = start(name, model_timing(corner, iin), seed)
         draws = np.random.default_rng(seed)
         clock = on_grid(CLOCK_PERIOD_S)
         time = clock_gap(case, 4)
@@ -283,7 +292,7 @@ def near_park_case(name):
     lead = 100e-12
 
     def build(seed):
-        case = start(name, transistor_timing("tt", 13.3e-9), seed, jitter=False)
+        case = start(name, model_timing("tt", 13.3e-9), seed, jitter=False)
         period = case.timing.reference.period_s
         case.tolerance_s += period
         long = horizon(case, WORDS)
@@ -314,7 +323,7 @@ def near_end_case(name, release_delay_s):
     count = 10
 
     def build(seed):
-        timing = quantized(transistor_timing("tt", count * FULL_SCALE_A / 32))
+        timing = quantized(model_timing("tt", count * FULL_SCALE_A / 32))
         reference, source = timing.reference, timing.input
         first = control.WINDOW_PERIODS * reference.period_s - (count - 1) * source.period_s \
             - on_grid(release_delay_s) - lead

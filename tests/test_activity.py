@@ -181,7 +181,9 @@ def test_loop_periods_follow_the_rates():
     timing = activity.loop_timing({"cmp_i": 25e3, "cmp_r": 50e3})
     assert timing.reference.period_s == pytest.approx(20e-6)
     assert timing.input.period_s == pytest.approx(40e-6)
-    assert timing.input.high_s == pytest.approx(20e-6)
+    # the output keeps the duty cycle of the model's loop at 32 nA
+    model = stimulus.model_timing("tt", 32e-9)
+    assert timing.input.high_s / 40e-6 == pytest.approx(model.input.high_s / model.input.period_s)
 
 
 @pytest.mark.parametrize("rates", [{"cmp_i": 0.0, "cmp_r": 28e3}, {"cmp_r": 28e3}])

@@ -6,19 +6,30 @@ from model.timing import ConverterTiming, LoopTiming
 US = 1e-6
 
 
-def test_transistor_timing():
-    timing = stimulus.transistor_timing("tt", 16e-9)
-    assert timing.reference.period_s == pytest.approx(34.1 * US)
-    assert timing.reference.high_s == pytest.approx(17.05 * US)
-    assert timing.input.period_s == pytest.approx(68.2 * US)
-    assert timing.input.first_period_s == pytest.approx(68.2 * US)
-    assert timing.input.jitter_s == pytest.approx(2e-9)
-    assert stimulus.transistor_timing("ss_cold", 64e-9).input.period_s == pytest.approx(24.95 * US)
-    assert stimulus.transistor_timing("ff_hot", 0.0).input is None
+def test_model_timing():
+    # the model bench at typical gave 35.62 and 71.65 us at 16 nA against 35.91 and 72.17 us
+    # on transistors
+    timing = stimulus.model_timing("tt", 16e-9)
+    assert timing.reference.period_s == pytest.approx(35.91 * US, rel=0.02)
+    assert timing.input.period_s == pytest.approx(72.17 * US, rel=0.02)
+    assert 0.3 < timing.input.high_s / timing.input.period_s < 0.7
+    assert timing.input.first_period_s == timing.input.period_s
+    assert 0 < timing.input.jitter_s < 1 * US
+    assert stimulus.model_timing("ss_cold", 16e-9).reference.period_s > timing.reference.period_s
+    assert stimulus.model_timing("ff_hot", 16e-9).reference.period_s < timing.reference.period_s
+    assert stimulus.model_timing("ff_hot", 0.0).input is None
+
+
+def test_stress_above_the_block_runs():
+    timing = stimulus.model_timing("tt", 1.03e-6)
+    assert 32 * timing.reference.period_s / timing.input.period_s == pytest.approx(1030)
+
+
+def test_bad_timing_requests_fail():
     with pytest.raises(stimulus.CaseError):
-        stimulus.transistor_timing("nokit_corner", 16e-9)
+        stimulus.model_timing("nokit_corner", 16e-9)
     with pytest.raises(stimulus.CaseError):
-        stimulus.transistor_timing("tt", -1e-9)
+        stimulus.model_timing("tt", -1e-9)
 
 
 def small_case():
@@ -83,6 +94,7 @@ def test_missing_case_fails(tmp_path):
 
 def test_near_end_places_the_edge():
     case = stimulus.near_end_case("near", 400e-12)
+    timing = stimulus.quantized(stimulus.model_timing("tt", 10e-9))
     assert case.timing.input.first_period_s == pytest.approx(
-        32 * 34.1 * US - 9 * 109.12 * US - 500e-12, abs=1e-13)
+        32 * timing.reference.period_s - 9 * timing.input.period_s - 500e-12, abs=1e-13)
     assert all(word.code == 10 and word.lower == (9, False) for word in case.words)
