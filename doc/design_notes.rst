@@ -198,3 +198,27 @@ Dummy select switches do not cancel the threshold charge
   8.03 fC). Select switches of 0.26 um length raised the leakage at ``ff_hot`` from 0.77 to 1.97 nA
   and the edge charge from 8.0 to 18.2 fC. The charge on the threshold nets is therefore not set by
   the switch channels, so neither change went in, and the decoupling stays at 8, 8 and 21.6 pF.
+
+Model's threshold run started off its operating point at ss_cold
+  The model's block runs hold the thresholds at their DC values while a ramp crosses them. At
+  ``ss_cold`` the upper thresholds started 12 mV low, because the operating point set each
+  comparator's output but left its inner ``inverted`` node free. The decks now set both nodes, and a
+  crossing run fails unless it starts within 0.5 mV of the thresholds run.
+
+Comparator delay below zero at low slope
+  At 0.5 nA into the ramp the effective rising delay is -8.4 us and the falling delay +16.7 us at
+  typical, because the comparator's offset of about 2 mV takes a slow ramp microseconds to cross. The
+  model therefore interpolates the measured delay against slope, with its sign, rather than a fitted
+  power law, and counts the overshoot of both turning points in the swing.
+
+Control power with propagated activity
+  With ``en`` and ``rst_n`` static, OpenSTA's propagation gave every data net of the control no
+  activity and undercounted the counters. An assumed activity of one transition in ten clock edges
+  gave 0.205 uW. The activity now comes from a gate-level run of the routed netlist, which gave
+  0.195 uW, so the flip-flops' clocking and the leakage, not the data activity, set the figure.
+
+Icarus and the kit's cell models
+  Icarus rejects the ``ifnone`` edge-sensitive paths in the kit's standard-cell models. The logic
+  bench writes a copy with those paths removed into build/logic and runs the mapped and routed
+  netlists on it. Icarus ignores timing checks, so the 100 ps cases show path delays only, never a
+  metastable state.

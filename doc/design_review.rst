@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan,
 and a second time later by reading the plan and the specification. Each finding below gives the
-failing case, its severity, the fix and the test or run that covers it. A covering run that does not
-exist yet is marked *not built* and stands in ``signoff/pending``.
+failing case, its severity, the fix and the test or run that covers it.
 
 First review
 ------------
@@ -25,9 +24,11 @@ First review
      - The compensation flows through R_c alone. The trip-point generator forms i_R - i_I in a diode
        that turns off over range, sinks a copy at ``vth_hi_r`` and sources one at ``vth_hi_i``.
      - Rows ``comp_linearity``, ``comp_over_range`` and ``window_vs_input`` (tripgen bench, every
-       corner). ``t_r_us`` at 4 and 28 nA is printed by the ``word_error`` runs (34.11 and 34.09 us
-       at typical), but no row compares the two runs yet. Over-range runs at typical, ``make overrange`` (results/overrange.txt,
-       schematic): 100 nA and 1 uA return ``ovf``, zero input returns code 0 through the timeout.
+       corner). Row ``window_t_r`` (window bench, the reference period at 4 against 28 nA, every
+       corner). Over-range runs at typical, ``make overrange`` (results/overrange.txt, schematic):
+       100 nA and 1 uA return ``ovf``, zero input returns code 0 through the timeout. The planted
+       fault tests/faults/steer_pcopy_double.patch (2 I_R - i_I into R_c) fails row
+       ``missing_codes`` of the model.
    * - 2
      - Each turning point costs 2 tau, so a period gains 4 tau and the condition is R_c C = 2 tau. The
        rate margin ignored 4 tau and a late release.
@@ -35,7 +36,9 @@ First review
      - Period T = 2 C V_H / i + 4 tau. The trim range of R_c is centred on the loop delay measured at
        typical. The guaranteed conversion time is 2 T_REF + 2 T_R.
      - The trim run (``make trim``) reports ``ratio_error_lsb`` for every code. ``rate_sps`` and
-       ``t_conv_us`` of every convert run.
+       ``t_conv_us`` of every convert run. The model counts each delay at both crossings of a
+       turning point (tests/test_model_converter.py) and row ``model_period`` holds it to the
+       transistor period at 16 nA at every corner.
    * - 3
      - The trim was chosen on a quantized code, and one typical trim left +0.64 LSB at ``ff_hot``.
      - high
@@ -57,7 +60,8 @@ First review
      - high
      - ``ovf`` is set in the ``cmp_r`` domain as soon as the running count reaches 32 and stays set
        until the result is stored.
-     - Logic bench with 1000 input edges a window: *not built*. Convert run at 1 uA
+     - Logic bench (case ``tt_1030n``, about 1030 input edges a window, RTL and mapped netlist, and
+       the planted fault tests/faults/ctrl_overflow_not_sticky.patch). Convert run at 1 uA
        (``make overrange``, schematic, typical): ``ovf`` set, 360 input edges in the window.
        The control-only deck benches/ctrl_smoke.sp covers 270 and 1000 edges.
    * - 6

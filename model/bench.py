@@ -27,8 +27,9 @@ def main():
     codes, ovf, counts = sweep.sweep(blocks)
     errors = sweep.word_errors(blocks, sweep.INPUTS, codes, ovf)
     write_sweep(os.path.join(folder, "model_sweep.csv"), sweep.INPUTS, codes, ovf, counts, errors)
+    # fixed decimals, because an exact transfer gives rounding residue of 1e-15
     for name, value in sweep.figures(sweep.INPUTS, codes, ovf).items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.4f}")
     print(f"max_word_error_lsb = {abs(errors).max():.6g}")
 
     measured = transistor_period.run(folder)
