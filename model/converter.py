@@ -15,10 +15,12 @@ CODES = 32
 # random parts that no block run of the model bench gives.
 # gains from the kit's mismatch parameters through sizing/mirror_match.py, the capacitor ratio
 # from the kit's MIM matching at 4 x 24 x 24 um, the delay from the comparator bench under
-# mismatch (schematic, typical, 16 samples after the resize)
+# mismatch (schematic, typical, 16 samples after the resize). the compensation takes two
+# 0.3/20 um copies of the difference diode, about 4 % each in weak inversion with the kit's A_vt
+# of about 3.9 mV um, an estimate
 CAPACITOR_SIGMA = 0.0003
 DELAY_SIGMA_S = 0.042e-6
-COMPENSATION_SIGMA = 0.01
+COMPENSATION_SIGMA = 0.06
 
 
 class ParameterError(Exception):
