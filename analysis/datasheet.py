@@ -192,7 +192,7 @@ def document():
         "======================",
         "",
         "maznanocount is a 5-bit current-to-frequency ADC hard block for IHP SG13G2. It converts a "
-        "current of 0 to 32 nA into ``iin`` to ``floor(32 i_I / I_R)``, codes 0 to 31 with an "
+        "current of 0 to 32 nA flowing into ``iin`` to ``floor(32 i_I / I_R)``, codes 0 to 31 with an "
         "overflow bit, against a 32 nA reference current into ``iref``. It runs from 1.08 to "
         "1.32 V at 0 to 70 C and draws about 1 uW.",
         "",
@@ -295,15 +295,20 @@ def document():
         "-----",
         "",
         table(["Part", "Power (uW)", "Source"], [
-            ["Analog blocks and both input currents", number(power[0]), EXTRACTED],
-            ["Conversion control", number(power[1]), "OpenSTA on the routed control, rates of that run"],
-            ["Total", number(power[2]), EXTRACTED],
+            ["Analog blocks and both input currents", number(power[0], 4), EXTRACTED],
+            ["Conversion control", number(power[1], 4),
+             "OpenSTA on the routed control, activity of a gate-level run at the rates of that run"],
+            ["Total", number(power[2], 4), EXTRACTED],
         ]),
         "",
         "At 1.2 V, typical, with 32 nA into ``iin``, both input currents drawn from ``vdd``.",
         "",
         "Conversion control",
         "------------------",
+        "",
+        "The control is checked in Icarus against the model's words on its RTL and its mapped "
+        "netlist, and run through the kit's stock OpenROAD flow (logic and flow benches, "
+        "``make model-results``).",
         "",
         table(["Check", "Result"], [
             ["Self-checking testbench, failed checks", number(logic.get("logic", "tt", "failures"))],
