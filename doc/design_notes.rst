@@ -222,3 +222,16 @@ Icarus and the kit's cell models
   bench writes a copy with those paths removed into build/logic and runs the mapped and routed
   netlists on it. Icarus ignores timing checks, so the 100 ps cases show path delays only, never a
   metastable state.
+
+Control power against its budget
+  Three changes of the control's flow were tried against the 0.1 uW budget without touching the
+  RTL, the constraints or the checks. Each was run through ``make flow`` from clean, passed the flow
+  and logic benches, and was measured with ``make logic-power`` at 26.98 and 27.85 kHz. A clock tree
+  of sg13g2_buf_1 in clusters of up to 40 sinks without dummy loads, in place of the default
+  sg13g2_buf_4 tree and its 8 dummy loads, lowered the clock trees from 36 to 19 nW and the control
+  from 0.195 to 0.177 uW. Area mapping in abc with the port buffers left out then gave 0.173 uW,
+  and holding sizing to the single-drive cells with the core at 50 % utilization instead of 30 %
+  gave 0.170 uW. All three lowered the figure, so all three were kept. The 54 flip-flops draw
+  0.123 uW of the 0.170 uW (0.093 uW internal power, nearly all of it at their clock edges because
+  their outputs seldom change, and 0.029 uW leakage), so the budget cannot be met while the
+  counter, its snapshots and the synchronizers keep their flip-flops and clock rates.

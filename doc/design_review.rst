@@ -79,8 +79,8 @@ First review
      - Budgeted at 0.1 uW.
      - Power bench (``power.logic_uw`` from the OpenSTA power report of the routed control at the
        typical Liberty, with the activity of every pin from a gate-level run of four conversions at
-       the comparator rates of the converter run). The control draws 0.195 uW, above the budget,
-       and stands in ``signoff/pending``.
+       the comparator rates of the converter run). The control draws 0.170 uW after the flow was
+       set for low power, above the budget, and stands in ``signoff/pending``.
 
 Second review
 -------------

@@ -50,14 +50,14 @@ and corner to `build/signoff/maznanocount/spec/table.md` and `build/signoff/core
 | least rate_sps, 4 to 28 nA | 422 | 289 | 672 | at least 225 S/s |
 | change of T_R from 4 to 28 nA (window bench) | 0.08 % | 0.20 % | 0.74 % | project row, at most 1 % |
 | ratio error of the free-running loops around the core, 16 nA | -0.082 | -0.068 | +0.069 | at most 1 LSB |
-| total power at 32 nA (analog + logic) | 1.101 uW (0.906 + 0.195) | | | at most 1.3 uW |
+| total power at 32 nA (analog + logic) | 1.076 uW (0.906 + 0.170) | | | at most 1.3 uW |
 | start-up time | 287 us | 317 us | 220 us | at most 1000 us |
 | ratio_error_lsb at 16 nA, 16 mismatch samples | -0.224 to +0.181 | | | word error at most 1 LSB |
 | model: largest DNL / INL, 0 to 32 nA | 0.10 / 0.10 | 0.00 / 0.00 | 0.11 / 0.08 | DNL at most 0.5 LSB, INL stretch 0.5 LSB |
 | model: missing codes | 0 | 0 | 0 | none |
 | model: input period at 16 nA against transistors | -0.73 % | -0.27 % | -0.31 % | within 5 % |
 | logic: failed checks / unknown outputs after reset | 0 / 0 | | | 0 / 0 |
-| flow: route violations / setup / hold slack | 0 / +749.3 ns / +0.123 ns | | | 0 / at least 0 / at least 0 |
+| flow: route violations / setup / hold slack | 0 / +749.4 ns / +0.129 ns | | | 0 / at least 0 / at least 0 |
 
 The core is clean in KLayout DRC (main and maximal decks) and matches its schematic in netgen LVS,
 and the planted layout fault (the input pair's well tied to `vdd`) fails LVS. Every test point sits
@@ -67,8 +67,9 @@ of exactly 1. ratio_error_lsb, taken before the floor, shows the margin.
 `make characterize` (results/characterization.csv, extracted core) ran the convert bench from 1 to
 31 nA at the three corners with the window, startup, block and power benches, and `make
 model-results` (results/model_figures.csv, results/logic_figures.csv) the model bench at each corner
-and the logic and flow benches. The model and logic rows above are from that run, and the power row
-from the power bench of `make characterize`.
+and the logic and flow benches. The model and logic rows above are from that run. The flow row and
+the power row come from `signoff sim` runs of the flow bench and of the power bench (typical,
+extracted core) on the control's present flow settings, described under Conversion control.
 
 ### Model
 
@@ -112,15 +113,21 @@ rate (1, 20 and 30.5 us), the three are asynchronous to each other, and every de
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in one run, and fails when any clock has no timed
 endpoint (64 for each check and corner). OpenSTA reads the Liberty under `$PDK_ROOT` (revision
 0.1.4), while the flow sizes and repairs with its platform's copies (0.1.3). The flow's own
-`make lvs` fails as installed and is not run. The flow took 212 to 265 CPU seconds from clean.
+`make lvs` fails as installed and is not run.
+
+The flow is set for low power, because every path has microseconds of slack. abc maps for area,
+sizing is held to the single-drive cells, the ports are not buffered, the core is placed at 50 %
+utilization, and each clock tree is built from sg13g2_buf_1 in clusters of up to 40 sinks without
+dummy loads. The flow took 212 to 278 CPU seconds from clean.
 
 The control's power is OpenSTA's report on the routed netlist at the typical Liberty, with the
 activity of every pin from a gate-level run of the final netlist in Icarus: tb/ctrl_tb.sv drives four
 conversions at 32 nA with each loop at the comparator rate of the power bench's converter run
 (26.98 kHz at `cmp_i`, 27.85 kHz at `cmp_r`), and tb/ctrl_dump.sv dumps the control's nets. OpenSTA
-fails unless the dump annotates every pin (1002). The control draws 0.195 uW (0.062 uW leakage,
-0.114 uW internal, 0.020 uW switching), above the plan's budget of 0.1 uW, and the item stands in
-`signoff/pending`.
+fails unless the dump annotates every pin (919). The control draws 0.170 uW (0.053 uW leakage,
+0.100 uW internal, 0.017 uW switching, of which the clock trees take 0.018 uW), above the plan's
+budget of 0.1 uW, and the item stands in `signoff/pending`. The 54 flip-flops alone draw 0.123 uW,
+so the budget cannot be met by the flow's settings.
 
 ### Open items and CPU time
 
