@@ -222,3 +222,21 @@ Icarus and the kit's cell models
   bench writes a copy with those paths removed into build/logic and runs the mapped and routed
   netlists on it. Icarus ignores timing checks, so the 100 ps cases show path delays only, never a
   metastable state.
+
+Converter transient CPU time
+  One converter transient on the extracted core (convert bench at 16 nA, ``signoff sim`` with
+  ``-j 1`` timed by /usr/bin/time on a shared machine) took 286 and 273 CPU seconds at typical, and
+  gave ratio errors of -0.0722, -0.0642 and +0.0842 LSB at ``tt``, ``ss_cold`` and ``ff_hot``. About
+  three quarters of its 76100 time points lay within 0.2 us of a comparator edge, because ngspice
+  lowers trtol from 7 to 1 in any deck that holds XSPICE devices. signoff keeps a deck's own
+  ``.option`` line, so three settings were tried in the convert deck alone. With ``xtrtol=7``, which
+  restores trtol, the run had 44100 points and took 188, 167 and 173 CPU seconds at typical (the
+  last beside the 273 s baseline run), 158 s at ``ss_cold`` and 166 s at ``ff_hot``. Its ratio error
+  moved by -0.0077, +0.0053 and -0.0015 LSB at the three corners, every printed figure came out and
+  every code stayed the same, so the setting was kept. With a maximum step of 500 ns or 1 us on top
+  of it, the typical run stopped with 'timestep too small' at 31 and 81 us, so the step stays at
+  200 ns. The settling before reset was left at 300 us. At ``ss_cold`` the upper thresholds are
+  still about 4 mV below their settled values at 300 us, and the two windows differ from settled
+  by enough to move the ratio by 0.029 LSB if the difference lasted (0.004 LSB at typical). At
+  250 us this grows to 0.16 LSB. The stop at ``valid`` adds about ten points and the ``valid`` pulse
+  1.7 % of the run, so the stop sequence was left as it is too.
