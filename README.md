@@ -67,9 +67,11 @@ of exactly 1. ratio_error_lsb, taken before the floor, shows the margin.
 `make characterize` (results/characterization.csv, extracted core) ran the convert bench from 1 to
 31 nA at the three corners with the window, startup, block and power benches, and `make
 model-results` (results/model_figures.csv, results/logic_figures.csv) the model bench at each corner
-and the logic and flow benches. The model and logic rows above are from that run. The flow row and
-the power row come from `signoff sim` runs of the flow bench and of the power bench (typical,
-extracted core) on the control's present flow settings, described under Conversion control.
+and the logic and flow benches. The model rows above are from that run. The logic, flow and power
+rows come from the logic, flow and power benches run again with `signoff sim` once the control's
+present flow settings (described under Conversion control) were in place, recorded in the same
+files. Every convert run of `make characterize` was made before the convert deck took its
+`xtrtol=7` option.
 
 ### Model
 
