@@ -38,9 +38,6 @@ about [park_d valid_d ovf_d code4_d code3_d code2_d code1_d code0_d] [park_i val
 * clock-to-output of a small sg13g2 flip-flop
 .model ctrl d_cosim(simulation="$ROOT/build/cosim/ctrl_wrap.so" delay=0.3n)
 
-* ngspice lowers trtol to 1 in any deck with XSPICE devices, which packs most time points into the
-* comparator edges, so the usual 7 is restored. Steps above 200 ns stop with 'timestep too small'.
-.option xtrtol=7
 .tran 10n 8m 0 200n
 
 .control

@@ -246,10 +246,18 @@ Converter transient CPU time
   restores trtol, the run had 44100 points and took 188, 167 and 173 CPU seconds at typical (the
   last beside the 273 s baseline run), 158 s at ``ss_cold`` and 166 s at ``ff_hot``. Its ratio error
   moved by -0.0077, +0.0053 and -0.0015 LSB at the three corners, every printed figure came out and
-  every code stayed the same, so the setting was kept. With a maximum step of 500 ns or 1 us on top
+  every code stayed the same, so the setting went in. In the next run of ``.ci/run`` it stopped 4 of
+  the 26 convert runs with 'timestep too small' (``ff_hot`` at 4 nA and three mismatch samples at
+  16 nA, typical), so it was taken out again. With a maximum step of 500 ns or 1 us on top
   of it, the typical run stopped with 'timestep too small' at 31 and 81 us, so the step stays at
   200 ns. The settling before reset was left at 300 us. At ``ss_cold`` the upper thresholds are
   still about 4 mV below their settled values at 300 us, and the two windows differ from settled
   by enough to move the ratio by 0.029 LSB if the difference lasted (0.004 LSB at typical). At
   250 us this grows to 0.16 LSB. The stop at ``valid`` adds about ten points and the ``valid`` pulse
   1.7 % of the run, so the stop sequence was left as it is too.
+
+Planted compensation fault that stopped the model bench
+  The first planted circuit fault drew the steering cell's PMOS copy at twice its width. In a run of
+  ``.ci/run`` the model bench's steering block run under that fault found no settled operating point
+  at ``ss_cold`` and stopped, so the row was not measured there and the fault did not count as
+  caught. At 1.5 times the width every corner runs, and the model returns one missing code at each.

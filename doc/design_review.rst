@@ -27,7 +27,7 @@ First review
        corner). Row ``window_t_r`` (window bench, the reference period at 4 against 28 nA, every
        corner). Over-range runs at typical, ``make overrange`` (results/overrange.txt, schematic):
        100 nA and 1 uA return ``ovf``, zero input returns code 0 through the timeout. The planted
-       fault tests/faults/steer_pcopy_double.patch (2 I_R - i_I into R_c) fails row
+       fault tests/faults/steer_pcopy_wide.patch (1.5 I_R - i_I into R_c) fails row
        ``missing_codes`` of the model.
    * - 2
      - Each turning point costs 2 tau, so a period gains 4 tau and the condition is R_c C = 2 tau. The

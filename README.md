@@ -70,8 +70,7 @@ model-results` (results/model_figures.csv, results/logic_figures.csv) the model 
 and the logic and flow benches. The model rows above are from that run. The logic, flow and power
 rows come from the logic, flow and power benches run again with `signoff sim` once the control's
 present flow settings (described under Conversion control) were in place, recorded in the same
-files. Every convert run of `make characterize` was made before the convert deck took its
-`xtrtol=7` option.
+files.
 
 ### Model
 
@@ -90,9 +89,11 @@ at typical. Mismatch draws of the steering gains (from the kit's mismatch parame
 sizing/mirror_match.py), the capacitors, the comparator delays and the compensation copies give the
 yield of `make model-yield` (results/model_yield.txt, 500 draws a corner): every draw at `tt` and
 `ss_cold` and 99 % at `ff_hot` keep every word of the sweep within 1 LSB, and every draw keeps DNL
-within 0.5 LSB. The planted circuit fault tests/faults/steer_pcopy_double.patch, a PMOS copy of the
-steering cell at twice its width, makes R_c carry 2 I_R - i_I and was run in a copy at typical with
-`signoff sim`: the model returned 2 missing codes and a DNL of 1 LSB.
+within 0.5 LSB. The planted circuit fault tests/faults/steer_pcopy_wide.patch, a PMOS copy of the
+steering cell at 1.5 times its width, makes R_c carry 1.5 I_R - i_I. Run in a copy with `signoff
+sim` at the three corners, the model returned one missing code at each. A copy at twice the width
+gave 2 missing codes at typical, but at `ss_cold` its steering block run found no settled operating
+point, so the bench failed there instead of printing a figure.
 
 ### Conversion control
 
@@ -134,15 +135,15 @@ so the budget cannot be met by the flow's settings.
 ### Open items and CPU time
 
 signoff/pending holds the control's power against its budget, the stretch row of 1 kS/s, one tool
-row and the CPU time of one transient, so the converter's `signoff run` ends in SIGNOFF OPEN. The core configuration ends in SIGNOFF
-PASS. One converter transient on the extracted core (the convert bench at 16 nA, typical, with the
-control cosimulated) took 167, 173 and 188 CPU seconds in three runs of `signoff sim` timed with
-`/usr/bin/time` while other runs shared the machine, against a budget of 3 CPU minutes, so the item stays in `signoff/pending`. The same deck
-without its `xtrtol=7` option took 273 CPU seconds beside the 173 s run. The option moves
-ratio_error_lsb at 16 nA by less than 0.008 LSB at every corner, and the table above was recorded
-before it was set. The schematic transient had taken 163 CPU seconds on an idle machine. The whole `.ci/run`
-of commit 47761cf took 21.9 minutes and 125 CPU minutes on 8 cores, before the model, logic and
-flow benches were added.
+row and the CPU time of one transient, so the converter's `signoff run` ends in SIGNOFF OPEN. The
+core configuration ends in SIGNOFF PASS. One converter transient on the extracted core (the convert
+bench at 16 nA, typical, with the control cosimulated) took 273 and 286 CPU seconds in two runs of
+`signoff sim` timed with `/usr/bin/time` while other runs shared the machine, against a budget of 3
+CPU minutes, so the item stays in `signoff/pending`. The option `xtrtol=7` cut it to 167 to 188 CPU
+seconds but stopped 4 of the 26 convert runs of a `.ci/run` with 'timestep too small', and was taken
+out (design notes). The schematic transient had taken 163 CPU seconds on an idle machine. The whole
+`.ci/run` of commit 47761cf took 21.9 minutes and 125 CPU minutes on 8 cores, before the model,
+logic and flow benches were added.
 
 `make crossings` (results/crossings.txt, extracted core) runs the convert bench at 16 and 28 nA at
 the three corners and at six crossings of the MOS, passive, supply and temperature ranges
