@@ -135,15 +135,17 @@ so the budget cannot be met by the flow's settings.
 ### Open items and CPU time
 
 signoff/pending holds the control's power against its budget, the stretch row of 1 kS/s, one tool
-row and the CPU time of one transient, so the converter's `signoff run` ends in SIGNOFF OPEN. The
-core configuration ends in SIGNOFF PASS. One converter transient on the extracted core (the convert
-bench at 16 nA, typical, with the control cosimulated) took 273 and 286 CPU seconds in two runs of
-`signoff sim` timed with `/usr/bin/time` while other runs shared the machine, against a budget of 3
-CPU minutes, so the item stays in `signoff/pending`. The option `xtrtol=7` cut it to 167 to 188 CPU
-seconds but stopped 4 of the 26 convert runs of a `.ci/run` with 'timestep too small', and was taken
-out (design notes). The schematic transient had taken 163 CPU seconds on an idle machine. The whole
-`.ci/run` of commit 47761cf took 21.9 minutes and 125 CPU minutes on 8 cores, before the model,
-logic and flow benches were added.
+row and two CPU times. These are the project's own items, which no check of signoff judges, so the
+last `.ci/run` on a clean clone of commit dedd2ee ended in SIGNOFF PASS on both configurations (exit
+0, 221 tests passed, every row met apart from the stretch row of 1 kS/s, all four planted faults
+caught). It took 28.8 minutes and 162 CPU minutes on 8 cores, above the plan's 150 CPU minutes,
+which stands in signoff/pending. Its mismatch run gave ratio errors from -0.224 to +0.181 LSB at 16
+nA. One converter transient on the extracted core (the convert bench at 16 nA, typical, with the
+control cosimulated) took 273 and 286 CPU seconds in two runs of `signoff sim` timed with
+`/usr/bin/time` while other runs shared the machine, against a budget of 3 CPU minutes, so that item
+stays in `signoff/pending` too. The option `xtrtol=7` cut it to 167 to 188 CPU seconds but stopped 4
+of the 26 convert runs of a `.ci/run` with 'timestep too small', and was taken out (design notes).
+The schematic transient had taken 163 CPU seconds on an idle machine.
 
 `make crossings` (results/crossings.txt, extracted core) runs the convert bench at 16 and 28 nA at
 the three corners and at six crossings of the MOS, passive, supply and temperature ranges
