@@ -91,7 +91,8 @@ class Side:
                 np.interp(current, self.steer_iin, self.sink_gain))
 
     def delays(self, slope):
-        # delay against slope is close to a power law, so interpolate on a log axis
+        # the slopes span two decades and the delay turns negative at the slowest, where the offset
+        # dominates, so interpolate the measured values on a log axis of slope
         position = np.log(slope)
         axis = np.log(self.slope)
         return (np.interp(position, axis, self.delay_rise),
