@@ -22,23 +22,27 @@ WELL_GAP = 4.6
 ROW_CLEARANCE = 1.2
 SECTION_GAP = 6.0
 UNIT_PITCH = 28.0
-DECAP_PITCH = 80.0
+DECAP_PITCH = 70.0
 
 # channel tracks from the nmos row upwards
 # comparator and tripgen nets share the local tracks, because their spans never overlap
 GLOBAL_TRACKS = ["vss", "vth_hi", "vdd", "vth_lo"]
 COMPARATOR_TRACKS = ["select", "drain_ramp", "ibias", "tail", "limited", "drain_threshold", "mirror", "stage",
-                     "inverted", "out"]
+                     "inverted", "decision", "inverse", "enable_lo_bar", "nand_lo_stack", "out", "lo_off",
+                     "enable_hi_bar", "nand_hi_stack", "enable_hi", "hi_off"]
 TRIPGEN_TRACKS = ["diff", "dgate", "sink", "foldc", "fold", "c1", "c2", "c4",
                   "trim0", "trim0b", "trim0x", "trim1", "trim1b", "trim1x", "trim2", "trim2b", "trim2x"]
 COMPARATOR_PORTS = {"inp": "ramp", "vth_hi": "vth_hi", "out": "cmp", "ibias": "ibias"}
 
 # placement, left to right, one list per well
-COMPARATOR_UPPER = [["xbias", "xtail", "xlimit", "xmirror", "xpull_up", "xstarve_p", "xdrive_p",
-                     "xselect_hi_p", "xselect_lo_p"],
+COMPARATOR_UPPER = [["xbias", "xtail", "xlimit", "xmirror", "xpull_up", "xstarve_p", "xdecision_p", "xinverse_p",
+                     "xnand_lo_p1", "xnand_lo_p2", "xdrive_p", "xoff_lo_p", "xnand_hi_p1", "xnand_hi_p2",
+                     "xenable_hi_p", "xoff_hi_p", "xselect_hi_p", "xselect_lo_p"],
                     ["xinput_threshold", "xinput_ramp"]]
-COMPARATOR_LOWER = ["xselect_lo_n", "xselect_hi_n", "xdrive_n", "xstarve_n", "xfold", "xpull_down",
-                    "xcross_threshold", "xcross_ramp", "xload_threshold", "xload_ramp"]
+COMPARATOR_LOWER = ["xnand_lo_n1", "xnand_hi_n1", "xinverse_n", "xnand_lo_n2", "xnand_hi_n2", "xenable_hi_n",
+                    "xoff_lo_n", "xdrive_n", "xoff_hi_n", "xdecision_n", "xselect_lo_n", "xselect_hi_n",
+                    "xstarve_n", "xfold", "xpull_down", "xcross_threshold", "xcross_ramp", "xload_threshold",
+                    "xload_ramp"]
 TRIPGEN_LEFT = [["xls"], ["xpd", "xps"]]
 TRIPGEN_RESISTORS = [["xrc0", "xrc1", "xrc2a", "xrc2b", "xrc4a", "xrc4b", "xrc4c", "xrc4d"],
                      ["xrh1", "xrh2", "xrh3", "xrh4", "xrh5", "xrh6", "xrh7", "xrh8"]]
@@ -495,23 +499,22 @@ def build():
         top.rect(METAL[4], min(x_island, xg) - COLUMN / 2, jog - COLUMN / 2,
                  max(x_island, xg) + COLUMN / 2, jog + COLUMN / 2)
 
-    # decoupling below the nmos rows, the upper thresholds at the ends and vth_lo in the middle
+    # decoupling below the nmos rows in one row, the upper thresholds at the ends and vth_lo in the middle
     decap_top = lower_bottom - 6.0
-    slots = {"xdhi": (-1, 0), "xdlo1": (0, 0), "xdhr": (1, 0), "xdlo2": (-1, 1), "xdlo3": (0, 1), "xdlo4": (1, 1)}
+    slots = {"xdhi": -1.5, "xdlo1": -0.5, "xdlo2": 0.5, "xdhr": 1.5}
     centres = {}
-    for name, (c, r) in slots.items():
+    for name, column in slots.items():
         size = microns(tripgen_devices[name]["params"]["w"])
-        xc, yc = c * DECAP_PITCH, decap_top - DECAP_PITCH / 2 - r * DECAP_PITCH
+        xc, yc = column * DECAP_PITCH, decap_top - DECAP_PITCH / 2
         mim(top, pcells, xc, yc, size)
         centres[name] = (xc, yc, size)
     # the plane covers the units only, and a 3 um strip carries vss to the ends of the band, because
     # metal5 wider than 30 um off the mim needs slits
-    edge = 1.5 * DECAP_PITCH + 1.0
-    top.rect(METAL[5], -edge, decap_top + 2.0, edge, decap_top - 2 * DECAP_PITCH + 2.0)
+    edge = 2.0 * DECAP_PITCH + 1.0
+    top.rect(METAL[5], -edge, decap_top + 2.0, edge, decap_top - DECAP_PITCH + 2.0)
     top.rect(METAL[5], band_left - 1.0, decap_top + 2.0, band_right + 1.0, decap_top - 1.0)
-    for a, b in (("xdlo1", "xdlo3"), ("xdlo2", "xdlo3"), ("xdlo3", "xdlo4")):
-        (xa, ya, _), (xb, yb, _) = centres[a], centres[b]
-        top.rect(METAL[6], xa - 10.0, ya - 10.0, xb + 10.0, yb + 10.0)
+    (xa, ya, _), (xb, yb, _) = centres["xdlo1"], centres["xdlo2"]
+    top.rect(METAL[6], xa - 10.0, ya - 10.0, xb + 10.0, yb + 10.0)
 
     # threshold drops from the decoupling plates into the channel
     for name, net in (("xdhi", "vth_hi_i"), ("xdlo1", "vth_lo"), ("xdhr", "vth_hi_r")):

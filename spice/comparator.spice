@@ -20,17 +20,41 @@ xfold mirror drain_threshold vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=
 xmirror mirror mirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 um2 for the delay spread, the mirror pole stays well above the loop
 xpull_up stage mirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of xmirror
 
-* output inverters
+* decision inverters
 xstarve_n inverted stage vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small gate on stage
 xlimit limited ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4x bias, caps the crowbar current
 xstarve_p inverted stage limited vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small gate on stage
-xdrive_n out inverted vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives 20 fF and the switches
-xdrive_p out inverted vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives 20 fF and the switches
+xdecision_n decision inverted vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long gate, inverted is slow and this limits the crowbar current
+xdecision_p decision inverted vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice the nmos for a mid-rail trip point
+xinverse_n inverse decision vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as xdecision_n
+xinverse_p inverse decision vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xdecision_p
+
+* break-before-make select drive
+* each side is enabled through a nand that waits for the other side's last switch to open, so the
+* thresholds are never joined. the output is the lower side's enable, so the steering reverses only
+* once the select has committed to the new threshold and the first stage sees the full window
+xnand_lo_p1 enable_lo_bar decision vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long gates keep the leakage and crowbar current small
+xnand_lo_p2 enable_lo_bar hi_off vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xnand_lo_p1
+xnand_lo_n1 enable_lo_bar decision nand_lo_stack vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice the inverter nmos, two in series
+xnand_lo_n2 nand_lo_stack hi_off vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xnand_lo_n1
+xdrive_n out enable_lo_bar vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives 20 fF, the steering switches and the select
+xdrive_p out enable_lo_bar vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives 20 fF, the steering switches and the select
+xoff_lo_n lo_off out vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one switch gate and one nand input
+xoff_lo_p lo_off out vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one switch gate and one nand input
+xnand_hi_p1 enable_hi_bar inverse vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xnand_lo_p1
+xnand_hi_p2 enable_hi_bar lo_off vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xnand_lo_p1
+xnand_hi_n1 enable_hi_bar inverse nand_hi_stack vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xnand_lo_n1
+xnand_hi_n2 nand_hi_stack lo_off vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xnand_lo_n1
+xenable_hi_n enable_hi enable_hi_bar vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one switch gate and one inverter
+xenable_hi_p enable_hi enable_hi_bar vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one switch gate and one inverter
+xoff_hi_n hi_off enable_hi vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ one switch gate and one nand input
+xoff_hi_p hi_off enable_hi vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one switch gate and one nand input
 
 * threshold select
-xselect_hi_n vth_hi inverted select vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size for low charge injection
-xselect_hi_p vth_hi out select vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size for low charge injection
+* each pair's pmos gate is the later of its two gates, so a pair opens nmos first and closes nmos first
+xselect_hi_n vth_hi enable_hi select vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size for low charge injection
+xselect_hi_p vth_hi hi_off select vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size for low charge injection
 xselect_lo_n vth_lo out select vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size for low charge injection
-xselect_lo_p vth_lo inverted select vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size for low charge injection
+xselect_lo_p vth_lo lo_off select vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size for low charge injection
 
 .ends comparator

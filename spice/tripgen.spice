@@ -73,16 +73,12 @@ xj2n trim2x trim2b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xj2p trim2x trim2b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * threshold decoupling
-* the select switches kick up to 2.3 fC into vth_lo and 4.7 fC out of an upper threshold at ff_hot.
-* 2 pF let the reference kicks reach vth_hi_i through r_c and lock the input loop to the reference
-* near full scale, so the upper thresholds get 8 pF. the shared vth_lo gets 21.6 pF, because with
-* 5 pF the input loop's turning points still moved every other reference period by 0.87 us at ff_hot
-* vth_lo carries four 60 um units, because the kit allows at most 5,625 um2 a mim device
+* sized against the select node's own charge, about 24 fF times v_h once a period, so that the other
+* comparator's decision moves no threshold by more than 0.5 mv. vth_lo takes the kicks of both
+* comparators and gets two units. 60 um units stay within the kit's 5,625 um2 a mim device
 xdlo1 vth_lo vss cap_cmim w=60u l=60u
 xdlo2 vth_lo vss cap_cmim w=60u l=60u
-xdlo3 vth_lo vss cap_cmim w=60u l=60u
-xdlo4 vth_lo vss cap_cmim w=60u l=60u
-xdhr vth_hi_r vss cap_cmim w=73u l=73u
-xdhi vth_hi_i vss cap_cmim w=73u l=73u
+xdhr vth_hi_r vss cap_cmim w=60u l=60u
+xdhi vth_hi_i vss cap_cmim w=60u l=60u
 
 .ends tripgen
