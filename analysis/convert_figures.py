@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from analysis.edges import WaveformError, conversion, extremes, read_table
+from analysis.edges import conversion, extremes
+from simulation.waveforms import WaveformError, read_table
 
 SIGNALS = ["cmp_i", "cmp_r", "park_i", "valid", "rst_n", "ovf",
            "code0", "code1", "code2", "code3", "code4",

@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from analysis.edges import FULL_SCALE, WaveformError, crossings, read_table
+from analysis.edges import FULL_SCALE
+from simulation.waveforms import WaveformError, crossings, read_table
 
 IREF = 32e-9
 LEAST_PERIODS = 3

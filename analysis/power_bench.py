@@ -9,7 +9,9 @@ import numpy as np
 
 from analysis import activity, decks, sta
 from analysis.convert_figures import SIGNALS
-from analysis.edges import WaveformError, conversion, crossings, read_table
+from analysis.edges import conversion
+from simulation import ngspice
+from simulation.waveforms import WaveformError, crossings, read_table
 
 IIN = 32e-9
 IREF = 32e-9
@@ -65,7 +67,7 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = decks.convert_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                               {"iin": IIN})
-    decks.run(deck, folder, "power")
+    ngspice.run(deck, folder, "power")
     table = read_table(os.path.join(folder, "convert.dat"), [*SIGNALS, "i_vdd"])
     result = conversion(table, vdd, IIN, IREF)
     if result.t_start is None:
@@ -89,7 +91,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (decks.SimulationError, WaveformError, sta.StaError, activity.ActivityError,
+    except (ngspice.SimulationError, WaveformError, sta.StaError, activity.ActivityError,
             RuntimeError, KeyError) as error:
         print(f"power_bench: {error}", file=sys.stderr)
         sys.exit(1)

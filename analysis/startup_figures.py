@@ -3,7 +3,8 @@
 import os
 import sys
 
-from analysis.edges import WaveformError, crossings, read_table, steady_start
+from analysis.edges import steady_start
+from simulation.waveforms import WaveformError, crossings, read_table
 
 RUNS = ("startup_low.dat", "startup_high.dat")
 

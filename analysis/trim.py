@@ -6,7 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 from analysis import decks
 from analysis.convert_figures import SIGNALS
-from analysis.edges import WaveformError, conversion, read_table
+from analysis.edges import conversion
+from simulation import ngspice
+from simulation.waveforms import WaveformError, read_table
 
 IIN = 16e-9
 IREF = 32e-9
@@ -15,7 +17,7 @@ CODES = range(8)
 
 def ratio_error(code, header, netlist, folder, vdd):
     run_folder = os.path.join(folder, f"code{code}")
-    decks.run(decks.convert_deck(header, netlist, {"iin": IIN, "trim": code}), run_folder, "trim")
+    ngspice.run(decks.convert_deck(header, netlist, {"iin": IIN, "trim": code}), run_folder, "trim")
     table = read_table(os.path.join(run_folder, "convert.dat"), SIGNALS)
     result = conversion(table, vdd, IIN, IREF)
     if result.ratio_error_lsb is None:
@@ -47,6 +49,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (decks.SimulationError, WaveformError, KeyError) as error:
+    except (ngspice.SimulationError, WaveformError, KeyError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

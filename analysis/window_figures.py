@@ -3,7 +3,7 @@
 import os
 import sys
 
-from analysis.edges import WaveformError, crossings, read_table
+from simulation.waveforms import WaveformError, crossings, read_table
 
 BEFORE = 200e-6
 SETTLE = 100e-6

@@ -2,11 +2,9 @@
 
 import os
 import re
-import shutil
-import subprocess
-from dataclasses import dataclass
 
-from analysis.decks import ROOT, SimulationError, log_failure
+from simulation import ngspice
+from simulation.ngspice import ROOT, SimulationError, log_failure
 
 TEMPLATES = os.path.join(ROOT, "benches", "model")
 
@@ -14,14 +12,6 @@ TEMPLATES = os.path.join(ROOT, "benches", "model")
 # point can be taken before the bias tree has settled, so a run that needed one is void
 MORE_FAILURES = ("Transient op", "Too many iterations without convergence", "simulation(s) aborted",
                  "is not available")
-
-
-@dataclass
-class Run:
-    name: str
-    folder: str
-    log: str
-    cpu_s: float
 
 
 def fill(template, header, netlist, params):
@@ -51,33 +41,8 @@ def failure(text):
 
 def run(template, folder, header, netlist, params=None):
     """Run one filled template in its own folder, with its CPU time, raising on any failure."""
-    os.makedirs(folder, exist_ok=True)
-    init = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    shutil.copy(init, os.path.join(folder, ".spiceinit"))
     name = os.path.splitext(template)[0]
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(fill(template, header, netlist, params or {}))
-
-    # stdout and stderr go to their own files, because the models' debug lines on one stream
-    # otherwise split ngspice's warnings on the other in mid-line
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    log_path, error_path = os.path.join(folder, f"{name}.log"), os.path.join(folder, f"{name}.err")
-    with open(log_path, "w") as log, open(error_path, "w") as errors:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=environment,
-                                   stdout=log, stderr=errors)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    with open(log_path) as log, open(error_path) as errors:
-        text, error_text = log.read(), errors.read()
-
-    if process.returncode != 0:
-        raise SimulationError(f"ngspice exited {process.returncode} on {deck}")
-    for stream, content in ((log_path, text), (error_path, error_text)):
-        found = failure(content)
-        if found:
-            raise SimulationError(f"'{found}' in {stream}")
-    return Run(name, folder, text, usage.ru_utime + usage.ru_stime)
+    return ngspice.run(fill(template, header, netlist, params or {}), folder, name, failure)
 
 
 def echoed(text, names):

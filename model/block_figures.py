@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from analysis.edges import crossings
+from simulation.waveforms import crossings
 
 
 class FigureError(ValueError):

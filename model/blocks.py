@@ -8,10 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from analysis.decks import ROOT, SimulationError
 from model import block_decks
 from model.block_figures import (FigureError, capacitance, crossing_delay, gain, noise_figures,
                                  read_columns)
+from simulation.ngspice import ROOT, SimulationError
 
 IREF = 32e-9
 WORKERS = 2

@@ -6,10 +6,10 @@ import sys
 
 import numpy as np
 
-from analysis.decks import SimulationError
-from analysis.edges import WaveformError, crossings, read_table
 from model import block_decks
 from model.block_figures import FigureError, periods_within, settled_period
+from simulation.ngspice import SimulationError
+from simulation.waveforms import WaveformError, crossings, read_table
 
 IIN = 16e-9
 IREF = 32e-9

@@ -1,10 +1,9 @@
-#!/usr/bin/env python3
 import csv
 import os
 import pathlib
-import shutil
-import subprocess
 import sys
+
+from simulation import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLES = ROOT / "sizing" / "tables"
@@ -55,31 +54,30 @@ wrdata {data} @{name}[ids] @{name}[gm] @{name}[gds]
 
 def run(device, corner, length):
     lib, vdd, temp = CORNERS[corner]
-    data = RUN / f"{device}_{corner}_{length}.dat"
-    source = RUN / f"{device}_{corner}_{length}.sp"
+    name = f"{device}_{corner}_{length}"
+    data = RUN / f"{name}.dat"
     if data.exists():
         data.unlink()
-    source.write_text(deck(device, lib, vdd, temp, length, data))
-    result = subprocess.run(["ngspice", "-b", source.name], cwd=RUN, capture_output=True,
-                            text=True, timeout=120, env={**os.environ, "PDK": "ihp-sg13g2"})
-    if result.returncode != 0 or not data.exists():
-        sys.exit(f"ngspice failed for {source.name}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    try:
+        ngspice.run(deck(device, lib, vdd, temp, length, data), str(RUN), name)
+    except ngspice.SimulationError as error:
+        sys.exit(f"ngspice failed for {name}.sp: {error}")
+    if not data.exists():
+        sys.exit(f"{name}.sp wrote no {data.name}")
     rows = [line.split() for line in data.read_text().splitlines()[1:] if line.strip()]
     if len(rows) != len(VGS):
-        sys.exit(f"{source.name}: expected {len(VGS)} points, got {len(rows)}")
+        sys.exit(f"{name}.sp: expected {len(VGS)} points, got {len(rows)}")
     table = []
     for vgs, fields in zip(VGS, rows):
         ids, gm, gds = (abs(float(value)) for value in fields[1:4])
         if ids <= 0 or gds <= 0:
-            sys.exit(f"{source.name}: no current at vgs={vgs}")
+            sys.exit(f"{name}.sp: no current at vgs={vgs}")
         table.append([length, vgs, ids / (WIDTH / length) * 1e9, gm / ids, gm / gds])
     return table
 
 
 def main():
-    RUN.mkdir(parents=True, exist_ok=True)
     TABLES.mkdir(parents=True, exist_ok=True)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", RUN / ".spiceinit")
     for device in ("nmos", "pmos"):
         for corner in CORNERS:
             path = TABLES / f"gmid_{device}_{corner}.csv"

@@ -1,10 +1,10 @@
-#!/usr/bin/env python3
 import csv
 import math
 import os
 import re
-import subprocess
-import tempfile
+import sys
+
+from simulation import ngspice
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 pdk = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -62,14 +62,11 @@ def operating_point(names, kinds):
         device = f"@n.xsteer.{name}.nsg13_lv_{kinds[name]}mos"
         deck.append(f"echo point {name} $&{device}[ids] $&{device}[gm] $&{device}[gds]")
     deck += [".endc", ".end"]
-    with tempfile.TemporaryDirectory() as folder:
-        with open(os.path.join(folder, ".spiceinit"), "w") as init:
-            init.write(open(os.path.join(pdk, "libs.tech", "ngspice", ".spiceinit")).read())
-        with open(os.path.join(folder, "point.sp"), "w") as handle:
-            handle.write("\n".join(deck) + "\n")
-        env = dict(os.environ, PDK="ihp-sg13g2")
-        out = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, env=env,
-                             capture_output=True, text=True, timeout=300).stdout
+    try:
+        out = ngspice.run("\n".join(deck) + "\n", os.path.join(root, "build", "work", "mirror_match"),
+                          "point").log
+    except ngspice.SimulationError as error:
+        sys.exit(f"mirror operating point failed: {error}")
     points = {}
     for line in out.splitlines():
         if line.startswith("point "):

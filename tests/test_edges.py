@@ -1,23 +1,12 @@
-import math
-import os
-
 import numpy as np
 import pytest
 
 from analysis.convert_figures import SIGNALS, figures
-from analysis.edges import (WaveformError, conversion, crossings, ideal_code, read_table,
-                            steady_start)
+from analysis.edges import conversion, ideal_code, steady_start
+from simulation.waveforms import WaveformError, read_table
 from tests import synthetic
 
-CASES = os.path.join(os.path.dirname(__file__), "cases")
 T_R = 39e-6
-
-
-def test_crossings_direction_and_interpolation():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    value = np.array([0.0, 1.0, 1.0, 0.0, 1.0])
-    assert np.allclose(crossings(time, value, 0.25), [0.25, 3.25])
-    assert np.allclose(crossings(time, value, 0.25, rising=False), [2.75])
 
 
 def test_ideal_code_on_and_off_edges():
@@ -129,23 +118,3 @@ def test_read_table_round_trip(tmp_path):
     synthetic.write(path, data)
     again = read_table(path, SIGNALS)
     assert conversion(again, synthetic.VDD, 16e-9, 32e-9).code == 16
-
-
-def test_missing_file_fails():
-    with pytest.raises(WaveformError, match="cannot read"):
-        read_table(os.path.join(CASES, "no_such_file.dat"), SIGNALS)
-
-
-def test_garbled_file_fails():
-    with pytest.raises(WaveformError, match="line 3"):
-        read_table(os.path.join(CASES, "garbled_convert.dat"), ["cmp_i", "cmp_r"])
-
-
-def test_unparsed_number_fails():
-    with pytest.raises(WaveformError, match="unparsed"):
-        read_table(os.path.join(CASES, "unparsed_convert.dat"), ["cmp_i", "cmp_r"])
-
-
-def test_missing_column_fails():
-    with pytest.raises(WaveformError, match="no column park_i"):
-        read_table(os.path.join(CASES, "garbled_convert.dat"), ["cmp_i", "park_i"])

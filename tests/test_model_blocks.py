@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from analysis.decks import SimulationError
+from simulation.ngspice import SimulationError
 from model import block_decks, blocks, transistor_period
 from model.block_figures import (FigureError, capacitance, crossing_delay, gain, noise_figures,
                                  read_columns, settled_period)

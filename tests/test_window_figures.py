@@ -3,7 +3,7 @@ import os
 import pytest
 
 from analysis import window_figures
-from analysis.edges import WaveformError
+from simulation.waveforms import WaveformError
 from tests import synthetic
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")

@@ -204,8 +204,9 @@ Longer runs, recorded rather than run in CI:
 | model/ | the behavioural model, its block runs, linearity figures and bench, the control's event-level model and the testbench's case files |
 | flow/ | design configuration and constraints of `ctrl` for the stock OpenROAD flow, and the OpenSTA scripts of its timing and power |
 | benches/ | ngspice decks of the converter and its blocks |
+| simulation/ | ngspice runs of one deck in its own folder, and the reading of wrdata tables and their crossings, below analysis/, model/ and sizing/ |
 | analysis/ | extraction of codes, periods and ratio error, and the command benches |
-| sizing/ | gm/ID, comparator delay and mirror matching sweeps, with their generated tables |
+| sizing/ | gm/ID, comparator delay and mirror matching sweeps (`python3 -m sizing.gmid` and so on), with their generated tables |
 | signoff/ | the converter and core configurations, their locked limits and the pending list |
 | results/ | recorded runs of the make targets, each with the command that generated it |
 | mk/ | make rules of the cosimulated control, the layout, the flow and the recorded runs |
