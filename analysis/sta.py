@@ -304,16 +304,18 @@ def power(vcd, scope, clocks, folder):
     """
     if set(clocks) != set(CLOCKS):
         raise StaError(f"power needs the rates of {', '.join(CLOCKS)}")
+    for clock, (frequency, duty) in clocks.items():
+        if not frequency > 0:
+            raise StaError(f"rate of {clock} is {frequency}, not positive")
+        if not 0 < duty < 1:
+            raise StaError(f"duty of {clock} is {duty}, not between 0 and 1")
+
     variables = {
         "LIBERTY_TYPICAL": LIBERTY["typical"], "FLOW_NETLIST": routed("6_final.v"),
         "FLOW_SPEF": routed("6_final.spef"), "ACTIVITY_VCD": os.path.abspath(vcd),
         "ACTIVITY_SCOPE": scope,
     }
     for clock, (frequency, duty) in clocks.items():
-        if not frequency > 0:
-            raise StaError(f"rate of {clock} is {frequency}, not positive")
-        if not 0 < duty < 1:
-            raise StaError(f"duty of {clock} is {duty}, not between 0 and 1")
         variables[f"F_{clock.upper()}"] = repr(float(frequency))
         variables[f"DUTY_{clock.upper()}"] = repr(float(duty))
     os.makedirs(folder, exist_ok=True)
