@@ -18,7 +18,9 @@ def figures(table, vdd, iin, iref=IREF):
     result = conversion(table, vdd, iin, iref)
     lines = {
         "code": result.code,
+        "ideal_code": result.ideal,
         "ovf": result.ovf,
+        "timeout": result.timeout,
         "error_lsb": result.error_lsb,
         "abs_error_lsb": result.abs_error_lsb,
         "t_r_us": result.t_r * 1e6,

@@ -26,6 +26,7 @@ class Conversion:
     t_conv: float
     t_start: float | None
     t_stop: float | None
+    timeout: int = 0
 
 
 def ideal_code(iin, iref):
@@ -37,12 +38,34 @@ def read_word(table, names, vdd, at):
     return sum(bit << position for position, bit in enumerate(bits))
 
 
+def timeout_fault(edges_r, t_reset, t_valid, code, ovf):
+    """Why the first stored word cannot be a timeout, or None.
+
+    The control stores code 0 without overflow once 32 reference periods pass while it waits for
+    the parking input edge, and valid follows within a few clk cycles.
+    """
+    if code or ovf:
+        return f"the word is code {code} with ovf {ovf}, not the timeout's code 0"
+    running = edges_r[(edges_r > t_reset) & (edges_r < t_valid)]
+    if len(running) < WINDOW_PERIODS:
+        return (f"valid rose {len(running)} cmp_r edges after reset, before {WINDOW_PERIODS} "
+                f"could pass")
+    last = running[-WINDOW_PERIODS:]
+    period = float(np.median(np.diff(last)))
+    gaps = np.diff(np.append(last, t_valid))
+    if np.max(gaps) > 1.5 * period:
+        return (f"no cmp_r edge for {np.max(gaps) * 1e6:.4g} us before valid, against a "
+                f"{period * 1e6:.4g} us period")
+    return None
+
+
 def conversion(table, vdd, iin, iref):
     """Figures of the first conversion in a run of the convert bench.
 
     The window opens at the cmp_r edge that releases the parked input loop (park_i falls just
-    after it) and closes at the 32nd cmp_r edge after that. A run whose input never parks is a
-    timeout, and has no window.
+    after it) and closes at the 32nd cmp_r edge after that. A first word stored before such a
+    window could close is the timeout's, whether the input parked too late or never, and it has no
+    window.
     """
     time = table["time"]
     level = vdd / 2
@@ -69,22 +92,29 @@ def conversion(table, vdd, iin, iref):
     ideal = ideal_code(iin, iref)
     error = float(reading - ideal)
 
+    # a window that opened after reset and closed before valid
     releases = park_falls[park_falls < t_valid]
     if len(releases) == 0:
-        if len(edges_r) < 2:
-            raise WaveformError("fewer than two cmp_r edges")
+        missed = "no release before valid"
+    else:
+        before = edges_r[edges_r <= releases[0]]
+        if len(before) == 0:
+            raise WaveformError("no cmp_r edge before the release")
+        t_start = before[-1]
+        after = edges_r[(edges_r > t_start) & (edges_r < t_valid)]
+        missed = None
+        if len(after) < WINDOW_PERIODS:
+            missed = f"only {len(after)} cmp_r edges after the release, not {WINDOW_PERIODS}"
+
+    if missed:
+        fault = timeout_fault(edges_r, reset_rises[0], t_valid, code, ovf)
+        if fault:
+            raise WaveformError(f"{missed}, and no timeout: {fault}")
         t_r = float(np.mean(np.diff(edges_r)))
         return Conversion(code, ovf, ideal, error, None, abs(error), None, t_r,
                           WINDOW_PERIODS * t_r, 1 / ((2 * WINDOW_PERIODS + 2) * t_r),
-                          t_valid - reset_rises[0], None, None)
+                          t_valid - reset_rises[0], None, None, timeout=1)
 
-    before = edges_r[edges_r <= releases[0]]
-    if len(before) == 0:
-        raise WaveformError("no cmp_r edge before the release")
-    t_start = before[-1]
-    after = edges_r[edges_r > t_start]
-    if len(after) < WINDOW_PERIODS:
-        raise WaveformError(f"only {len(after)} cmp_r edges after the release, not {WINDOW_PERIODS}")
     t_stop = after[WINDOW_PERIODS - 1]
     t_r = (t_stop - t_start) / WINDOW_PERIODS
 

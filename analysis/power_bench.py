@@ -70,8 +70,9 @@ def main(argv=None):
     ngspice.run(deck, folder, "power")
     table = read_table(os.path.join(folder, "convert.dat"), [*SIGNALS, "i_vdd"])
     result = conversion(table, vdd, IIN, IREF)
-    if result.t_start is None:
-        raise WaveformError("the input never parked, so the run has no window to average over")
+    if result.timeout:
+        raise WaveformError("the conversion ended in the timeout, so the run has no window to "
+                            "average over")
     window = result.t_stop - result.t_start
 
     edges_i = crossings(table["time"], table["cmp_i"], vdd / 2)

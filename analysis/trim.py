@@ -20,6 +20,8 @@ def ratio_error(code, header, netlist, folder, vdd):
     ngspice.run(decks.convert_deck(header, netlist, {"iin": IIN, "trim": code}), run_folder, "trim")
     table = read_table(os.path.join(run_folder, "convert.dat"), SIGNALS)
     result = conversion(table, vdd, IIN, IREF)
+    if result.timeout:
+        raise WaveformError(f"code {code}: the conversion ended in the timeout")
     if result.ratio_error_lsb is None:
         raise WaveformError(f"code {code}: no input edge in the window")
     return result.ratio_error_lsb

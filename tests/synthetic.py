@@ -69,8 +69,13 @@ def conversion_run(t_r, t_i, code, ovf=0, t_start=100e-6, park=True, stop=None):
         "park_i": level(park_changes),
         "valid": pulses([t_valid], 30.5e-6),
         "rst_n": level([(reset, VDD)]),
-        "ovf": level([(t_valid - 1e-6, VDD * ovf)]),
     }
+    add_word_and_ramps(signals, t_valid, code, ovf, t_r, stop)
+    return table(signals, stop), t_start, t_stop
+
+
+def add_word_and_ramps(signals, t_valid, code, ovf, t_r, stop):
+    signals["ovf"] = level([(t_valid - 1e-6, VDD * ovf)])
     for bit in range(5):
         signals[f"code{bit}"] = level([(t_valid - 1e-6, VDD * ((code >> bit) & 1))])
     ramp = [(t, 0.3 + 0.15 * ((t / t_r) % 1)) for t in np.linspace(0, stop, 4000)]
@@ -78,4 +83,31 @@ def conversion_run(t_r, t_i, code, ovf=0, t_start=100e-6, park=True, stop=None):
     signals["ramp_r"] = ramp
     signals["tail_i"] = [(0.0, 0.9), (stop, 0.9)]
     signals["tail_r"] = [(0.0, 0.9), (stop, 0.9)]
-    return table(signals, stop), t_start, t_stop
+
+
+def timeout_run(t_r, timeout_edge=33, code=0, late_park=True):
+    """A first conversion that ends in the timeout, stopped at the end of its valid pulse.
+
+    The word is stored at reference edge timeout_edge after reset and valid rises 45 us later.
+    With late_park the input parks just before that edge and is released at the next one, before
+    valid, as a slow input does after power-up.
+    """
+    reset = 5e-6
+    ref = [10e-6 + k * t_r for k in range(timeout_edge + 10)]
+    t_timeout = ref[timeout_edge]
+    t_valid = t_timeout + 45e-6
+    stop = t_valid + 32e-6
+    ref = [r for r in ref if r < stop]
+    inputs, park_changes = [], []
+    if late_park:
+        inputs = [t_timeout - 0.4 * t_r]
+        park_changes = [(inputs[0] + 2e-9, VDD), (ref[timeout_edge + 1] + 2e-9, 0.0)]
+    signals = {
+        "cmp_i": pulses(inputs, 1e-6),
+        "cmp_r": pulses(ref, t_r / 2),
+        "park_i": level(park_changes),
+        "valid": pulses([t_valid], 30.5e-6),
+        "rst_n": level([(reset, VDD)]),
+    }
+    add_word_and_ramps(signals, t_valid, code, 0, t_r, stop)
+    return table(signals, stop), t_valid

@@ -30,6 +30,9 @@ def test_known_count_and_ratio():
     assert result.t_r == pytest.approx(T_R, rel=1e-6)
     assert result.t_start == pytest.approx(t_start, abs=2e-9)
     assert result.rate_sps == pytest.approx(1 / (66 * T_R), rel=1e-6)
+    assert result.timeout == 0
+    lines = figures(data, synthetic.VDD, 16e-9)
+    assert lines["timeout"] == 0 and lines["ideal_code"] == 16
 
 
 def test_edge_that_lands_on_the_window_end_counts():
@@ -80,6 +83,61 @@ def test_timeout_without_window():
     assert result.ratio_error_lsb is None
     assert result.error_lsb == 0
     assert result.t_r == pytest.approx(T_R, rel=1e-6)
+    assert result.timeout == 1
+
+
+# a slow input after power-up parks just before the timeout and is released before valid
+T_SLOW = 35.9e-6
+
+
+def test_timeout_after_a_late_park():
+    data, t_valid = synthetic.timeout_run(T_SLOW)
+    result = conversion(data, synthetic.VDD, 1.5e-9, 32e-9)
+    assert result.timeout == 1
+    assert result.code == 0 and result.ovf == 0
+    assert result.ideal == 1
+    assert result.error_lsb == -1
+    assert result.abs_error_lsb == pytest.approx(1.0)
+    assert result.ratio_error_lsb is None and result.count_edges is None
+    assert result.t_start is None and result.t_stop is None
+    assert result.t_r == pytest.approx(T_SLOW, rel=1e-6)
+    assert result.t_conv == pytest.approx(t_valid - 5e-6, abs=2e-9)
+
+    lines = figures(data, synthetic.VDD, 1.5e-9)
+    assert lines["timeout"] == 1
+    assert lines["code"] == 0 and lines["ideal_code"] == 1 and lines["error_lsb"] == -1
+    assert "ratio_error_lsb" not in lines and "count_edges" not in lines
+
+
+def test_timeout_error_follows_the_input():
+    data, _ = synthetic.timeout_run(T_SLOW)
+    assert conversion(data, synthetic.VDD, 2.5e-9, 32e-9).error_lsb == -2
+    assert conversion(data, synthetic.VDD, 0.5e-9, 32e-9).error_lsb == 0
+
+
+def test_short_window_with_a_code_fails():
+    data, _ = synthetic.timeout_run(T_SLOW, code=5)
+    with pytest.raises(WaveformError, match="only 0 cmp_r edges after the release.*code 5"):
+        conversion(data, synthetic.VDD, 1.5e-9, 32e-9)
+
+
+def test_word_too_soon_after_reset_fails():
+    data, _ = synthetic.timeout_run(T_SLOW, timeout_edge=20)
+    with pytest.raises(WaveformError, match="before 32 could pass"):
+        conversion(data, synthetic.VDD, 1.5e-9, 32e-9)
+
+
+def test_truncated_reference_before_a_timeout_fails():
+    # five reference periods missing from the file in the last 32 before valid
+    data, t_valid = synthetic.timeout_run(T_SLOW, timeout_edge=45)
+    keep = (data["time"] < t_valid - 20 * T_SLOW) | (data["time"] > t_valid - 14 * T_SLOW)
+    truncated = {name: values[keep] for name, values in data.items()}
+    with pytest.raises(WaveformError, match="no cmp_r edge for"):
+        conversion(truncated, synthetic.VDD, 1.5e-9, 32e-9)
+    without_park = {name: values for name, values in truncated.items()}
+    without_park["park_i"] = np.zeros_like(without_park["park_i"])
+    with pytest.raises(WaveformError, match="no release before valid, and no timeout"):
+        conversion(without_park, synthetic.VDD, 1.5e-9, 32e-9)
 
 
 def test_figures_report_ramp_extremes_and_headroom():
