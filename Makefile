@@ -11,9 +11,20 @@ all: cosim layout flow
 
 include mk/*.mk
 
+# the demo input sits off a code edge, where a ratio error a few hundredths below zero leaves the
+# code equal to the ideal one
+DEMO_IIN := 16.5e-9
+
 demo: all
-	$(SIGNOFF_SIM) convert --corner tt --at iin=16e-9 --samples 0 -j 1 --out build/demo | tee build/demo.log
-	grep -o 'code=[0-9]*' build/demo.log | head -n 1
+	$(SIGNOFF_SIM) convert --corner tt --at iin=$(DEMO_IIN) --samples 0 -j 1 --out build/demo | tee build/demo.log
+	awk -F ': ' '/^convert tt iin=/ && !shown { \
+	    split($$1, point, "="); n = split($$2, pairs, ", "); \
+	    for (k = 1; k <= n; k++) { split(pairs[k], pair, "="); figure[pair[1]] = pair[2] } \
+	    if (!("code" in figure) || !("ideal_code" in figure)) exit; \
+	    error = ("ratio_error_lsb" in figure) ? sprintf("ratio error %+.2f LSB", figure["ratio_error_lsb"]) : "no window, timeout"; \
+	    printf "%g nA at tt: code %d, ideal code %d, %s\n", point[2] * 1e9, figure["code"], figure["ideal_code"], error; \
+	    shown = 1 } \
+	  END { exit !shown }' build/demo.log
 
 test: all pytest signoff
 

@@ -173,7 +173,7 @@ On a fresh clone:
 
 ```
 make demo    # builds the cosimulated control, the core layout and the routed control, then one
-             # conversion at 16 nA, typical, and prints the code
+             # conversion at 16.5 nA, typical, and prints the code, the ideal code and the ratio error
 make test    # pytest, then signoff run on each configuration in signoff/ (what .ci/run calls)
 ```
 
