@@ -193,6 +193,28 @@ Longer runs, recorded rather than run in CI:
 | `make logic` | the logic bench by hand, into build/logic/bench; `make logic-case` reruns one case |
 | `make logic-power` | the gate-level activity run and the OpenSTA power of the control alone, at the comparator rates in `LOGIC_RATES` (Hz), into build/logic_power |
 
+### Benches
+
+`signoff run` and `signoff sim` run these benches of signoff/maznanocount.toml, and `loops` of
+signoff/core.toml. A deck bench prints its figures from the deck or from the post script named
+with it, and a command bench runs its own decks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+
+| Bench | Deck or command | Measures | Rows |
+|---|---|---|---|
+| `convert` | benches/convert.sp, post `python3 -m analysis.convert_figures` | one conversion after power-up with the control cosimulated: code, ideal code, word and ratio error, `timeout` (1 when the first word is the timeout's), periods, conversion rate and time, ramp extremes and tail headroom | word_error, word_error_typ, conversion_rate, mismatch, rate_1k (stretch) |
+| `power` | `python3 -m analysis.power_bench` | the converter at 32 nA: analog power from the supply over the window, and the control's power from OpenSTA on the routed netlist with the activity of a gate-level run at the comparator rates of that window | power |
+| `startup` | benches/startup.sp, post `python3 -m analysis.startup_figures` | two runs from a supply ramp with both ramps starting at `vss` and at `vdd`, the later of the two loops to oscillate steadily in the worse run | startup, startup_internal_reference |
+| `window` | benches/window.sp, post `python3 -m analysis.window_figures` | both loops free-running with the input stepped from 4 to 28 nA, and the change of the reference period | window_t_r |
+| `tripgen` | benches/tripgen.sp | the trip-point generator fed by both steering cells: thresholds, V_H, compensation error from 1 to 31 nA and over range, headroom of `diff` | comp_linearity, comp_over_range, window_vs_input |
+| `comparator` | benches/comparator.sp | the reference loop's comparator with its real thresholds and loads: delays, period, supply current, static window and offset, threshold charge and select-switch leakage | none |
+| `steer` | benches/steer.sp | one steering cell with the bias: gains, pin voltage, compliance, leakage, supply currents and switching kicks | none |
+| `model` | `python3 -m model.bench` | block runs on the extracted core at the corner, the behavioural model's sweep of 0 to 32 nA in 0.1 nA steps, and its input period at 16 nA against both loops on transistors | dnl, missing_codes, model_period, inl (stretch) |
+| `logic` | `python3 -m analysis.logic_bench`, no corners | rtl/ctrl.sv and its mapped netlist in Icarus against the words of the event-level model, and the reset test | logic_bench, logic_reset |
+| `flow` | `python3 -m analysis.flow_figures`, no corners | the control through the stock OpenROAD flow, its routing violations and its slack in OpenSTA at the slow and fast Liberty | flow_routing, flow_setup, flow_hold |
+| `overrange` | benches/convert.sp, post `python3 -m analysis.convert_figures` | the convert deck at 0, 100 nA and 1 uA (`make overrange`) | none |
+| `trim` | `python3 -m analysis.trim` | every trim code at 16 nA, typical, and the code whose ratio error lies nearest zero (`make trim`) | none |
+| `loops` | benches/loops.sp, post `python3 -m analysis.loop_figures` | both loops free-running around the extracted core at 16 nA, steering cells and bias as schematic, and their ratio error | core_ratio_error |
+
 ## Layout of the repository
 
 | Folder | Contents |
