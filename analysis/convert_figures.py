@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from analysis.edges import WaveformError, conversion, extremes, read_table
+from analysis.edges import conversion, extremes
+from simulation.waveforms import WaveformError, read_table
 
 SIGNALS = ["cmp_i", "cmp_r", "park_i", "valid", "rst_n", "ovf",
            "code0", "code1", "code2", "code3", "code4",
@@ -17,7 +18,9 @@ def figures(table, vdd, iin, iref=IREF):
     result = conversion(table, vdd, iin, iref)
     lines = {
         "code": result.code,
+        "ideal_code": result.ideal,
         "ovf": result.ovf,
+        "timeout": result.timeout,
         "error_lsb": result.error_lsb,
         "abs_error_lsb": result.abs_error_lsb,
         "t_r_us": result.t_r * 1e6,
