@@ -32,10 +32,7 @@ def transfer_plot(path):
     figure, axes = plt.subplots(2, 3, figsize=(9.6, 5.4), sharex="row", sharey="row")
     for column, corner in enumerate(CORNERS):
         inputs, codes, ovf = model_sweep(corner)
-        levels = linearity.transitions(inputs, codes, ovf)
-        lsb = (levels[-1] - levels[0]) / (linearity.CODES - 2)
-        dnl = np.diff(levels) / lsb - 1
-        inl = (levels - (levels[0] + lsb * np.arange(linearity.CODES - 1))) / lsb
+        dnl, inl = linearity.profile(inputs, codes, ovf)
         top = axes[0, column]
         top.step(inputs * 1e9, np.where(ovf, 32, codes), where="post", color=STYLE[corner])
         top.plot([0, 32], [0, 32], color="0.6", linewidth=0.8)

@@ -18,9 +18,17 @@ model-results: all
 	for corner in $(MODEL_CORNERS); do \
 	  python3 -m model.record $(MODEL_DIR)/model/spec/model/$$corner $$corner results; done
 
-# yield over mismatch draws, recorded and not run in CI
+# yield over mismatch draws with the comparators' delay sigma of results/comparator_mismatch.csv
+# (make comparator-mismatch), the same draws as the model bench's row at ff_hot, and those draws
+# held to the convert bench under mismatch of results/mismatch_fullscale.txt (make
+# mismatch-fullscale); recorded and not run in CI
 model-yield:
-	python3 -m model.yield_table $(MODEL_PARAMS) > results/model_yield.txt
+	python3 -m model.yield_table $(MODEL_PARAMS) > results/model_yield.txt.new \
+	  || { rm -f results/model_yield.txt.new; false; }
+	python3 -m model.fullscale_check $(MODEL_PARAMS) > results/model_fullscale_check.txt.new \
+	  || { rm -f results/model_yield.txt.new results/model_fullscale_check.txt.new; false; }
+	mv results/model_yield.txt.new results/model_yield.txt
+	mv results/model_fullscale_check.txt.new results/model_fullscale_check.txt
 
 datasheet:
 	python3 -m analysis.datasheet

@@ -22,3 +22,36 @@ mismatch28: all
 	    echo $$sample $$figures; \
 	  done; } > results/mismatch28.txt.new
 	mv results/mismatch28.txt.new results/mismatch28.txt
+
+# the comparator bench under mismatch at the three corners, recorded with one line per corner and
+# sample; the model takes the sigma of its comparators' delay difference at each corner from it
+COMPARATOR_MISMATCH_DIR     := build/comparator_mismatch
+COMPARATOR_MISMATCH_CORNERS := tt,ss_cold,ff_hot
+
+.PHONY: comparator-mismatch mismatch-fullscale
+
+comparator-mismatch: all
+	mkdir -p build
+	$(SIGNOFF_SIM) comparator --corner $(COMPARATOR_MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
+	  -j $(MISMATCH_JOBS) --out $(COMPARATOR_MISMATCH_DIR) | tee $(COMPARATOR_MISMATCH_DIR).log
+	python3 -m model.mismatch_records comparator $(COMPARATOR_MISMATCH_DIR) $(COMPARATOR_MISMATCH_DIR).log \
+	  --corners $(COMPARATOR_MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
+	  > results/comparator_mismatch.csv.new || { rm -f results/comparator_mismatch.csv.new; false; }
+	mv results/comparator_mismatch.csv.new results/comparator_mismatch.csv
+
+# the convert bench under mismatch near full scale at the fast and the slow corner, recorded with
+# one line per corner, input and sample; make model-yield holds the model's draws to it
+MISMATCH_FULLSCALE_DIR     := build/mismatch_fullscale
+MISMATCH_FULLSCALE_CORNERS := ff_hot,ss_cold
+MISMATCH_FULLSCALE_INPUTS  := 28e-9,31e-9
+
+mismatch-fullscale: all
+	mkdir -p build
+	$(SIGNOFF_SIM) convert --corner $(MISMATCH_FULLSCALE_CORNERS) --at iin=$(MISMATCH_FULLSCALE_INPUTS) \
+	  --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_FULLSCALE_DIR) \
+	  | tee $(MISMATCH_FULLSCALE_DIR).log
+	python3 -m model.mismatch_records fullscale $(MISMATCH_FULLSCALE_DIR) $(MISMATCH_FULLSCALE_DIR).log \
+	  --corners $(MISMATCH_FULLSCALE_CORNERS) --inputs $(MISMATCH_FULLSCALE_INPUTS) \
+	  --samples $(MISMATCH_SAMPLES) > results/mismatch_fullscale.txt.new \
+	  || { rm -f results/mismatch_fullscale.txt.new; false; }
+	mv results/mismatch_fullscale.txt.new results/mismatch_fullscale.txt

@@ -1,4 +1,3 @@
-import csv
 import math
 import os
 from dataclasses import dataclass
@@ -8,35 +7,12 @@ import numpy as np
 from model.timing import ConverterTiming, LoopTiming
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MIRROR_TABLE = os.path.join(ROOT, "sizing", "tables", "mirror_match.csv")
 
 CODES = 32
-
-# random parts that no block run of the model bench gives.
-# gains from the kit's mismatch parameters through sizing/mirror_match.py, the capacitor ratio
-# from the kit's MIM matching at 4 x 24 x 24 um, the delay from the comparator bench under
-# mismatch (schematic, typical, 16 samples after the resize). the compensation takes two
-# 0.3/20 um copies of the difference diode, about 4 % each in weak inversion with the kit's A_vt
-# of about 3.9 mV um, an estimate
-CAPACITOR_SIGMA = 0.0003
-DELAY_SIGMA_S = 0.042e-6
-COMPENSATION_SIGMA = 0.06
 
 
 class ParameterError(Exception):
     pass
-
-
-def mirror_sigmas(path=MIRROR_TABLE):
-    sigmas = {}
-    with open(path) as table:
-        rows = csv.DictReader(line for line in table if not line.startswith("#"))
-        for row in rows:
-            if row["role"] in ("source_gain", "sink_gain"):
-                sigmas[row["role"]] = float(row["sigma_pct"]) / 100
-    if set(sigmas) != {"source_gain", "sink_gain"}:
-        raise ParameterError(f"{path}: no source_gain and sink_gain sigma")
-    return sigmas
 
 
 @dataclass(frozen=True)
@@ -57,21 +33,6 @@ class Part:
 
 
 NOMINAL = Part()
-
-
-def draw_parts(count, seed):
-    generator = np.random.default_rng(seed)
-    sigmas = mirror_sigmas()
-
-    def loop():
-        return Draw(source_gain=1 + sigmas["source_gain"] * generator.standard_normal(),
-                    sink_gain=1 + sigmas["sink_gain"] * generator.standard_normal(),
-                    capacitance=1 + CAPACITOR_SIGMA * generator.standard_normal(),
-                    delay_s=DELAY_SIGMA_S * generator.standard_normal())
-
-    return [Part(input=loop(), reference=loop(),
-                 compensation=1 + COMPENSATION_SIGMA * generator.standard_normal())
-            for _ in range(count)]
 
 
 class Side:

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import converter
+from model import converter, sweep
 
 CAPACITANCE = 3.7e-12
 WINDOW = 0.15
@@ -139,8 +139,35 @@ def test_garbled_parameters_fail(change):
         converter.Blocks(broken)
 
 
-def test_mismatch_draws_repeat_with_their_seed():
-    first = converter.draw_parts(3, seed=7)
-    assert first == converter.draw_parts(3, seed=7)
-    assert first != converter.draw_parts(3, seed=8)
-    assert 0.9 < first[0].input.source_gain < 1.1
+def test_sweep_ratio_error_is_the_convert_benches_figure():
+    # uncompensated: the largest error is at 16 nA, where 32 T_R / T_I - 16 is exact
+    blocks = converter.Blocks(params(tau=TAU))
+    t_r = 2 * CAPACITANCE * WINDOW / IREF + 4 * TAU
+    t_i = 2 * CAPACITANCE * WINDOW / 16e-9 + 4 * TAU
+    errors = sweep.ratio_errors(blocks, np.array([0.0, 4e-9, 16e-9, 28e-9]))
+    assert np.isnan(errors[0])
+    assert errors[2] == pytest.approx(32 * t_r / t_i - 16, rel=1e-12)
+    assert sweep.max_ratio_error(blocks) == pytest.approx(errors[2], rel=1e-3)
+
+
+def test_compensation_in_one_direction_only_leaves_mid_range_uncompensated():
+    # R_c carries max(0.5 I_R - i_I, 0), as with the steering cell's PMOS copy at half width:
+    # exact at zero input, uncompensated from 16 nA up
+    r_c = 2 * TAU / CAPACITANCE
+    half = params(tau=TAU)
+    half["thresholds"]["vth_hi_i_v"] = list(0.3 + WINDOW + r_c * np.maximum(IREF / 2 - np.array(INPUTS), 0))
+    blocks = converter.Blocks(half)
+    uncompensated = converter.Blocks(params(tau=TAU))
+    assert converter.ratio_error(blocks, 16e-9) == pytest.approx(
+        converter.ratio_error(uncompensated, 16e-9), rel=1e-12)
+    # within 1 to 28 nA, where the thresholds of params() hold their points without clamping
+    inside = np.arange(10, 281) * 1e-10
+    assert sweep.max_ratio_error(blocks, inside) == pytest.approx(
+        sweep.max_ratio_error(uncompensated, inside), rel=1e-3)
+    assert sweep.max_ratio_error(converter.Blocks(params(tau=TAU, r_c=r_c)), inside) < 1e-9
+
+
+def test_an_input_loop_that_stops_has_an_endless_period():
+    # 2 nA of leakage outruns the sink at 1 nA, so the ramp never falls
+    blocks = converter.Blocks(params(leakage=2e-9))
+    assert sweep.ratio_errors(blocks, np.array([1e-9]))[0] == pytest.approx(-1.0, rel=1e-12)

@@ -84,16 +84,65 @@ points in 32 reference periods after both loops leave their upper turning points
 count of 32 or more is over range. The model bench (`model.bench`) takes every parameter from block
 runs on the extracted core at the same corner (benches/model/, `model.blocks`, about 70 CPU seconds),
 sweeps 0 to 32 nA in 0.1 nA steps, and compares the input period at 16 nA with a run of both loops on
-transistors (`model.transistor_period`, about 32 CPU seconds). The whole bench took 113 CPU seconds
-at typical. Mismatch draws of the steering gains (from the kit's mismatch parameters through
-sizing/mirror_match.py), the capacitors, the comparator delays and the compensation copies give the
-yield of `make model-yield` (results/model_yield.txt, 500 draws a corner): every draw at `tt` and
-`ss_cold` and 99 % at `ff_hot` keep every word of the sweep within 1 LSB, and every draw keeps DNL
-within 0.5 LSB. The planted circuit fault tests/faults/steer_pcopy_wide.patch, a PMOS copy of the
-steering cell at 1.5 times its width, makes R_c carry 1.5 I_R - i_I. Run in a copy with `signoff
-sim` at the three corners, the model returned one missing code at each. A copy at twice the width
-gave 2 missing codes at typical, but at `ss_cold` its steering block run found no settled operating
-point, so the bench failed there instead of printing a figure.
+transistors (`model.transistor_period`, about 32 CPU seconds). Every figure it prints comes from the
+model, apart from transistor_period_us. The whole bench took about 110 CPU seconds a corner, and
+139 at `ff_hot` once it also draws the yield there.
+
+The linearity figures (model/linearity.py) take only the code edges that the sweep finds. DNL is
+measured for each of the codes 1 to 30 whose two edges were both found, and INL for each transition
+found, against the end-point line through transition 1 and the last transition found. A code the
+sweep never returns is counted by missing_codes and gets no edge made up beyond the sweep, so a
+gain error does not show as DNL. full_scale_error_lsb gives it apart: the last transition found
+against the same transition of the ideal converter on the same sweep, in LSB, positive when it
+comes late (the converter reads low near full scale); where the top codes are missing it is the
+transition into the highest code returned. max_ratio_error_lsb is the largest |32 T_R / T_I - 32
+i_I / I_R| of the model's own periods over the sweep, before the floor (the convert bench's
+ratio_error_lsb, analysis/edges.py); an input loop that never turns counts -32 i_I / I_R. The row
+model_ratio_error holds it to 0.5 LSB at every corner.
+
+`signoff sim signoff/maznanocount.toml model --corner tt,ss_cold,ff_hot -j 2` on this design gave,
+at `tt`, `ss_cold` and `ff_hot`: max_ratio_error_lsb 0.107, 0.072 and 0.172, full_scale_error_lsb
+0.1 at each, and DNL, INL, missing codes and period errors as in the table above (model figures,
+block parameters from this run). Run the same way in a copy with each planted compensation fault:
+
+| Fault, in a copy | R_c carries | missing_codes | dnl_lsb | full_scale_error_lsb | max_ratio_error_lsb |
+|---|---|---|---|---|---|
+| tests/faults/steer_pcopy_wide.patch, PMOS copy at 1.5 times its width | 1.5 I_R - i_I | 1 / 1 / 1 | 0.053 / 0.049 / 0.049 | 1.4 / 1.5 / 1.4 | 1.41 / 1.51 / 1.39 |
+| tests/faults/steer_pcopy_narrow.patch, PMOS copy at half its width | max(0.5 I_R - i_I, 0) | 0 / 0 / 0 | 0.10 / 0.10 / 0.18 | 0.0 / 0.0 / 0.3 | 0.75 / 0.86 / 0.84 |
+
+(`tt` / `ss_cold` / `ff_hot`). The wide copy over-compensates: its top code is never returned, and
+it fails missing_codes (and model_ratio_error) at each corner. The narrow copy leaves the input
+period uncompensated from half scale up: every code is returned and DNL stays small, and only
+model_ratio_error (and the stretch row inl) catch it. Before DNL took only the edges found, the
+wide copy's DNL of 0.5 came from a placeholder edge half a step past the sweep. A copy at twice the
+width gave 2 missing codes at typical, but at `ss_cold` its steering block run found no settled
+operating point, so the bench failed there instead of printing a figure.
+
+The mismatch draws (model/mismatch.py) take the sigmas of the steering gains from the kit's
+mismatch parameters through sizing/mirror_match.py, of the capacitor ratio and the compensation
+copies from the kit's matching as before (0.03 % and 6 %), and of the comparators' delay from
+transistor runs at each corner: the standard deviation of tau_i_us - tau_r_us over the samples of
+that corner in results/comparator_mismatch.csv, made by `make comparator-mismatch` (the comparator
+bench under mismatch, 16 samples at `tt`, `ss_cold` and `ff_hot`). Each loop's comparator gets that
+sigma over sqrt(2), drawn apart. A record that is missing, garbled, or without the corner stops the
+yield; there is no fallback value. At `ff_hot` the bench prints yield_pct, the share of 2000
+fixed-seed draws (seed 2027) whose words all stay within 1 LSB over the sweep, which the row
+model_yield holds to at least 99.7 %; without the record it prints no yield_pct and says why, so
+that this row alone fails. `make model-yield` runs the same draws with the same sigmas at the three
+corners on the recorded parameters into results/model_yield.txt, and into
+results/model_fullscale_check.txt holds the model's ratio errors at 28 and 31 nA against the
+convert bench under mismatch at `ff_hot` and `ss_cold` (results/mismatch_fullscale.txt, `make
+mismatch-fullscale`, 16 samples).
+
+Neither transistor record exists yet, and the comparator bench does not print tau_i_us and
+tau_r_us yet, so `make comparator-mismatch` stops until it does. Until it has run, the row
+model_yield fails in `signoff run`, and `make model-yield` stops. results/model_yield.txt is still
+the earlier run with 500 draws and a constant sigma of 0.042 us for each comparator's delay from a
+typical schematic run, at every corner: every draw at `tt` and `ss_cold` and 99 % at `ff_hot` kept
+every word of the sweep within 1 LSB. The 2000 draws of the bench give 99.0 % at `ff_hot` with that
+sigma on the recorded parameters, below the row's 99.7 %. In a copy of the tree given a record
+written by hand with that sigma, `signoff sim signoff/maznanocount.toml model --corner ff_hot`
+printed yield_pct 99 and failed the row, in 139 CPU seconds.
 
 ### Conversion control
 
@@ -188,7 +237,9 @@ Longer runs, recorded rather than run in CI:
 | `make layout-png` | draws the core and renders doc/core_layout.png |
 | `make characterize` | convert from 1 to 31 nA, startup, window, tripgen, steer, comparator and power at the three corners, into results/characterization.csv |
 | `make model-results` | the model bench at each corner and the logic and flow benches, into results/model_figures.csv, results/logic_figures.csv, results/model_params_*.json and results/model_sweep_*.csv |
-| `make model-yield` | the model over 500 mismatch draws a corner, into results/model_yield.txt |
+| `make comparator-mismatch` | the comparator bench at the three corners, 16 mismatch samples, into results/comparator_mismatch.csv, from which the model takes its comparator delay sigma |
+| `make mismatch-fullscale` | convert at 28 and 31 nA at `ff_hot` and `ss_cold`, 16 mismatch samples, into results/mismatch_fullscale.txt |
+| `make model-yield` | the model over 2000 mismatch draws a corner, into results/model_yield.txt, and its ratio errors near full scale against results/mismatch_fullscale.txt, into results/model_fullscale_check.txt; needs both records above |
 | `make datasheet` | doc/datasheet.rst, doc/model_transfer.png and doc/ratio_error.png from results/ |
 | `make logic` | the logic bench by hand, into build/logic/bench; `make logic-case` reruns one case |
 | `make logic-power` | the gate-level activity run and the OpenSTA power of the control alone, at the comparator rates in `LOGIC_RATES` (Hz), into build/logic_power |
@@ -201,7 +252,7 @@ Longer runs, recorded rather than run in CI:
 | layout/ | the gdstk script that draws the core into build/layout/core.gds, and its picture renderer |
 | rtl/ | conversion control `ctrl` and its cosimulation wrapper |
 | tb/ | the control's self-checking testbench, its reset test and the dump of its gate-level activity run |
-| model/ | the behavioural model, its block runs, linearity figures and bench, the control's event-level model and the testbench's case files |
+| model/ | the behavioural model, its block runs, linearity figures, mismatch draws with the transistor records they read, and bench, the control's event-level model and the testbench's case files |
 | flow/ | design configuration and constraints of `ctrl` for the stock OpenROAD flow, and the OpenSTA scripts of its timing and power |
 | benches/ | ngspice decks of the converter and its blocks |
 | analysis/ | extraction of codes, periods and ratio error, and the command benches |
