@@ -287,11 +287,19 @@ def simulate(rates, folder, conversions=CONVERSIONS):
     except (logic_bench.BenchError, OSError) as error:
         raise ActivityError(f"cell models or delays: {error}") from error
 
+    # the bench judges each step of the input counter on the routed netlist too, whose
+    # counter bits are nets with escaped names
+    try:
+        with open(netlist) as handle:
+            counter = logic_bench.counter_define(logic_bench.counter_flops(handle.read()))
+    except (logic_bench.BenchError, OSError) as error:
+        raise ActivityError(f"routed netlist: {error}") from error
+
     iverilog = logic_bench.tool("iverilog")
     program = os.path.join(work, "activity.vvp")
     log = os.path.join(work, "compile.log")
-    done = logic_bench.execute([iverilog, "-g2012", "-gspecify", "-DGATE", "-o", program, BENCH,
-                                DUMP, netlist, cells,
+    done = logic_bench.execute([iverilog, "-g2012", "-gspecify", "-DGATE", counter, "-o",
+                                program, BENCH, DUMP, netlist, cells,
                                 os.path.join(logic_bench.CELL_MODELS, "sg13g2_udp.v")], log)
     errors = [line for line in (done.stdout + done.stderr).splitlines()
               if re.search(r"\berror\b|sorry", line, re.I)]

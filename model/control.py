@@ -24,6 +24,8 @@ class Word:
     stored_s: float
     valid_s: float
     lower: tuple[int, bool]
+    # the input edge counter's value at the window's last sample, as a binary count
+    counter: int | None = None
 
 
 @dataclass
@@ -98,7 +100,7 @@ class Control:
         self.samples = 0
         self.over = False
         self.window_end = None
-        self.result = (0, False, None, 0.0, (0, False))
+        self.result = (0, False, None, 0.0, (0, False), None)
         self.toggle = False
 
         # host domain
@@ -248,23 +250,23 @@ def reference_edge(control, run, time, input_loop, window_ends):
             control.over = control.over or count >= FULL_SCALE
             if control.samples == WINDOW_PERIODS:
                 close = time - control.last_edge_s < control.guard_s
-                control.window_end = (count, over_before, close)
+                control.window_end = (count, over_before, close, control.edges)
                 window_ends.append(time)
             return
 
         # An input edge just ahead of the window's last sample may miss it,
         # so the word one count lower is also accepted.
-        final, over_before, close = control.window_end
+        final, over_before, close, counter = control.window_end
         code, ovf = word_of(final, over_before)
         lower = word_of(final - 1, over_before) if close and final > 0 else (code, ovf)
-        store(control, (code, ovf, final, time, lower))
+        store(control, (code, ovf, final, time, lower, counter))
         rearm(control, run, time)
         return
 
     if control.state == "armed":
         control.waited += 1
         if control.waited == TIMEOUT_PERIODS:
-            store(control, (0, False, None, time, (0, False)))
+            store(control, (0, False, None, time, (0, False), None))
             rearm(control, run, time)
         return
 
@@ -295,8 +297,8 @@ def host_edge(control, run, time, en, sync_changes):
     control.toggle_sync = control.toggle_meta
     control.toggle_meta = control.toggle
     if change:
-        code, ovf, count, stored_s, lower = control.result
-        run.words.append(Word(code, ovf, count, stored_s, time, lower))
+        code, ovf, count, stored_s, lower, counter = control.result
+        run.words.append(Word(code, ovf, count, stored_s, time, lower, counter))
 
 
 def nearest(times, time):

@@ -313,23 +313,28 @@ def near_park_case(name):
     return case
 
 
-def near_end_case(name, release_delay_s):
-    """The last counted input edge 100 ps ahead of the window's last reference edge.
+def near_end_timing(count, release_delay_s, lead_s):
+    """Typical loops without jitter that give count input edges a window, the last lead_s
+    ahead of the window's last reference edge.
 
     The input loop is released when park_i falls, release_delay_s after the start edge,
     so the first period is shortened by that delay to place the edge.
     """
+    timing = quantized(model_timing("tt", count * FULL_SCALE_A / 32))
+    reference, source = timing.reference, timing.input
+    first = control.WINDOW_PERIODS * reference.period_s - (count - 1) * source.period_s \
+        - on_grid(release_delay_s) - lead_s
+    return ConverterTiming(replace(reference, jitter_s=0.0),
+                           replace(source, first_period_s=on_grid(first), jitter_s=0.0))
+
+
+def near_end_case(name, release_delay_s):
+    """The last counted input edge 100 ps ahead of the window's last reference edge."""
     lead = 100e-12
     count = 10
 
     def build(seed):
-        timing = quantized(model_timing("tt", count * FULL_SCALE_A / 32))
-        reference, source = timing.reference, timing.input
-        first = control.WINDOW_PERIODS * reference.period_s - (count - 1) * source.period_s \
-            - on_grid(release_delay_s) - lead
-        timing = ConverterTiming(replace(reference, jitter_s=0.0),
-                                 replace(source, first_period_s=on_grid(first), jitter_s=0.0))
-        case = start(name, timing, seed, jitter=False)
+        case = start(name, near_end_timing(count, release_delay_s, lead), seed, jitter=False)
         case.release_delay_s = on_grid(release_delay_s)
         run = finish(case, WORDS, seed, horizon(case, WORDS))
         ends = [word for word in run.words if word.count == count and word.lower != (
@@ -340,6 +345,58 @@ def near_end_case(name, release_delay_s):
     case.near = "end"
     case.about = f"tt, {count} nA without jitter, the last counted edge of every window " \
                  "100 ps ahead of the window's last reference edge, for a release " \
+                 f"{picoseconds(release_delay_s)} ps after the start edge"
+    return case
+
+
+# Edges a window of the counter step cases: with its parking edge a conversion moves the
+# input counter by 16, so that every window can end on a multiple of 16.
+STEP_COUNT = 15
+
+# input counter after each window's last edge; 127 to 128 moves all eight bits of a binary
+# count, and each of the others at least five
+STEP_ENDS = (80, 96, 112, 128)
+
+
+def binary_step_bits(value, bits=control.COUNTER_BITS):
+    """Bits of a binary counter that move when it steps to value."""
+    mask = (1 << bits) - 1
+    return bin((value ^ (value - 1)) & mask).count("1")
+
+
+def counter_step_case(name, release_delay_s, lead_s):
+    """The last counted input edge of every window lead_s ahead of the window's last
+    reference edge, on a step of the input counter that moves at least five bits of a
+    binary count.
+
+    The Gray-coded counter moves one bit there, so the word is exact or one count low
+    whatever the lead. A binary counter moves five to eight bits, each at its own clock to
+    output delay, and a lead within that spread snapshots a half-moved word. en is raised
+    after as many free input edges as put the windows' ends on STEP_ENDS.
+    """
+    def build(seed):
+        case = start(name, near_end_timing(STEP_COUNT, release_delay_s, lead_s), seed,
+                     jitter=False)
+        case.release_delay_s = on_grid(release_delay_s)
+        period = case.timing.input.period_s
+        reset = case.schedule[0]
+        enable = reset[0] + (STEP_ENDS[0] - STEP_COUNT - 1) * period
+        for _ in range(4):
+            case.schedule = [reset, (after(case, enable), "en", 1)]
+            run = finish(case, len(STEP_ENDS), seed, enable + horizon(case, len(STEP_ENDS)))
+            ends = tuple(word.counter for word in run.words)
+            if ends == STEP_ENDS:
+                break
+            enable += (STEP_ENDS[0] - ends[0]) * period
+        intended = ends == STEP_ENDS and all(
+            (word.code, word.ovf, word.lower) == (STEP_COUNT, False, (STEP_COUNT - 1, False))
+            for word in run.words)
+        return (case, run) if intended and hazard_free(run, ("window_end",)) else (None, run)
+    case = settled(name, build)
+    case.near = "end"
+    case.about = f"tt, {STEP_COUNT} nA without jitter, the last counted edge of every window " \
+                 f"{picoseconds(lead_s)} ps ahead of the window's last reference edge, on the " \
+                 f"input counter's steps to {', '.join(map(str, STEP_ENDS))}, for a release " \
                  f"{picoseconds(release_delay_s)} ps after the start edge"
     return case
 

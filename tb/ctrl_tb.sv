@@ -28,12 +28,20 @@ module ctrl_tb;
   string  set_name[$];
   int     set_value[$], word_code[$], word_ovf[$], lower_code[$], lower_ovf[$];
 
-  int failures = 0;
+  int failures = 0, counter_misses = 0;
   int words = 0;
 
+  // The first SHOWN failures of the words and of the input counter are printed, each apart.
   task automatic fail(input string message);
     failures++;
-    if (failures <= SHOWN)
+    if (failures - counter_misses <= SHOWN)
+      $display("FAIL %s at %0t ps: %s", name, $time, message);
+  endtask
+
+  task automatic miss(input string message);
+    failures++;
+    counter_misses++;
+    if (counter_misses <= SHOWN)
       $display("FAIL %s at %0t ps: %s", name, $time, message);
   endtask
 
@@ -285,6 +293,61 @@ module ctrl_tb;
         closest_lead = $time - input_rise;
     end
 
+  // The input edge counter's flip-flop outputs, MSB first. A netlist that keeps them as
+  // separate nets (escaped names after place and route) is given them as +define+COUNTER.
+`ifndef COUNTER
+`define COUNTER dut.edges
+`endif
+
+  // The input edge counter is Gray-coded, so that exactly one of its bits moves on each
+  // counted cmp_i edge and a snapshot from the cmp_r domain reads the old or the new count,
+  // never a half-moved word. Every change of its flip-flop outputs (on the RTL and on the
+  // mapped netlist alike) is counted, and each cmp_i edge taken with rst_n high must have
+  // moved exactly one bit, once, by the next cmp_i edge or the end of the run. An edge that
+  // a reset interrupts is not judged, and an unknown bit fails its edge.
+  logic [7:0] counter_last;
+  longint counter_edge = -1;
+  int counter_moves = 0, counter_edges = 0;
+  bit counter_armed = 1'b0, counter_unknown = 1'b0;
+
+  // bit by bit, because Icarus miscounts $countones of an expression
+  always @(`COUNTER) begin
+    logic [7:0] now;
+    now = `COUNTER;
+    if ((^now) === 1'bx || (^counter_last) === 1'bx)
+      counter_unknown = 1'b1;
+    else
+      foreach (now[k])
+        if (now[k] != counter_last[k])
+          counter_moves++;
+    counter_last = now;
+  end
+
+  always @(rst_n)
+    if (rst_n !== 1'b1)
+      counter_armed = 1'b0;
+
+  task automatic judge_counter();
+    if (counter_armed) begin
+      counter_edges++;
+      if (counter_unknown)
+        miss($sformatf("input counter unknown (%b) after the cmp_i edge at %0d ps", `COUNTER,
+                       counter_edge));
+      else if (counter_moves != 1)
+        miss($sformatf("input counter moved %0d bits after the cmp_i edge at %0d ps",
+                       counter_moves, counter_edge));
+    end
+    counter_armed = 1'b0;
+  endtask
+
+  always @(posedge cmp_i) begin
+    judge_counter();
+    counter_armed = rst_n === 1'b1;
+    counter_edge = $time;
+    counter_moves = 0;
+    counter_unknown = 1'b0;
+  end
+
   // Every word must match the model's, in order and in number. The model marks a word
   // whose window ended within 2 ns of an input edge, and there the word one count lower
   // is also accepted: the snapshot of the Gray-coded counter may miss that last edge, and
@@ -297,7 +360,7 @@ module ctrl_tb;
   always @(negedge rst_n)
     reset_seen = 1'b1;
 
-  int lower_words = 0;
+  int lower_words = 0, wrong_words = 0;
   longint valid_shift = 0;
 
   always @(negedge clk) begin
@@ -314,10 +377,12 @@ module ctrl_tb;
         if (!(code == word_code[words] && ovf == word_ovf[words])) begin
           if (code == lower_code[words] && ovf == lower_ovf[words])
             lower_words++;
-          else
+          else begin
+            wrong_words++;
             fail($sformatf("word %0d is code %0d ovf %0d, model %0d %0d (or %0d %0d)", words,
                            code, ovf, word_code[words], word_ovf[words], lower_code[words],
                            lower_ovf[words]));
+          end
         end
         shift = rose - word_time[words];
         if (shift < 0)
@@ -338,17 +403,22 @@ module ctrl_tb;
   initial begin
     wait (loaded);
     #(stop);
+    if ($time - counter_edge >= GUARD)
+      judge_counter();
     for (int missing = words; missing < word_code.size(); missing++)
       fail($sformatf("word %0d of the model's %0d never came", missing, word_code.size()));
     $display("case = %s", name);
     $display("words = %0d", words);
     $display("expected_words = %0d", word_code.size());
     $display("lower_words = %0d", lower_words);
+    $display("wrong_words = %0d", wrong_words);
     $display("valid_shift_ps = %0d", valid_shift);
     $display("releases = %0d", releases);
     $display("release_delay_ps = %0d", release_delay);
     $display("near_edges = %0d", near_edges);
     $display("closest_lead_ps = %0d", closest_lead);
+    $display("counter_edges = %0d", counter_edges);
+    $display("counter_misses = %0d", counter_misses);
     $display("failures = %0d", failures);
     if (failures > 0)
       $fatal(1, "%0d failures", failures);

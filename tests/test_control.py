@@ -34,6 +34,9 @@ def test_count_at_ratio():
     assert run.words[0].stored_s == pytest.approx(355.5 * US)
     assert run.words[0].valid_s == pytest.approx(358.25 * US)
 
+    # the parking edge and 12 in the window, then one more parking edge and 12 again
+    assert [word.counter for word in run.words] == [13, 26]
+
     # the second park waits for the input edge at 25.5 + 13 x 26.3 = 367.4 us
     assert run.parks_s[1] == pytest.approx(367.4 * US)
     assert run.words[1].stored_s == pytest.approx(715.5 * US)
@@ -43,6 +46,7 @@ def test_count_at_ratio():
 def test_timeout_without_input():
     run = simulate(ConverterTiming(REFERENCE, None), 700)
     assert [(word.code, word.ovf, word.count) for word in run.words] == [(0, False, None)] * 2
+    assert [word.counter for word in run.words] == [None] * 2
     assert [word.stored_s for word in run.words] == pytest.approx([325.5 * US, 645.5 * US])
     assert run.words[0].valid_s == pytest.approx(328.25 * US)
     assert run.input_edges == 0

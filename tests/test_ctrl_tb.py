@@ -1,3 +1,4 @@
+import os
 import subprocess
 
 import pytest
@@ -85,3 +86,102 @@ def test_short_offsets_fail(bench, tmp_path):
     done = run(bench, written(tmp_path, case))
     assert done.returncode != 0
     assert "no jitter offset" in done.stdout
+
+
+def test_counter_figures_of_the_control(bench, tmp_path):
+    done = run(bench, written(tmp_path, small_case()))
+    found = logic_bench.figures(done.stdout, logic_bench.CASE_FIGURES)
+    # the first edge parks at 7 us, then 12 edges a window and one parking edge after it
+    assert (found["counter_edges"], found["counter_misses"], found["wrong_words"]) == (34, 0, 0)
+
+
+def test_binary_counter_fails(tmp_path):
+    # the planted fault: the words stay right in the RTL, every step to an even count moves
+    # more than one bit
+    source = tmp_path / "rtl" / "ctrl.sv"
+    source.parent.mkdir()
+    source.write_text(open(logic_bench.SOURCE).read())
+    patch = os.path.join(os.path.dirname(__file__), "faults", "ctrl_binary_counter.patch")
+    subprocess.run(["patch", "-s", "-p1", "-i", patch], cwd=tmp_path, check=True)
+    binary = tmp_path / "binary.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), logic_bench.BENCH, str(source)],
+                   check=True)
+    done = run(binary, written(tmp_path, small_case()))
+    found = logic_bench.figures(done.stdout, logic_bench.CASE_FIGURES)
+    assert done.returncode == 1
+    assert (found["counter_edges"], found["counter_misses"]) == (34, 17)
+    assert found["failures"] == 17 and found["wrong_words"] == 0
+
+
+# A stand-in for the control whose counter steps as +mode= says, each bit at its own time
+# in either order, and which never parks the loop or gives a word.
+STUB = """\
+`timescale 1ps/1ps
+module ctrl (input logic clk, rst_n, en, cmp_i, cmp_r, output logic park_i,
+             output logic [4:0] code, output logic ovf, valid);
+  localparam GRAY = 0, BINARY_UP = 1, BINARY_DOWN = 2, STUCK = 3, GLITCH = 4, UNKNOWN = 5;
+  logic [7:0] edges = 8'bx, next;
+  int n = 0, mode = GRAY;
+  initial void'($value$plusargs("mode=%d", mode));
+  assign {park_i, code, ovf, valid} = '0;
+  always @(negedge rst_n) begin
+    n = 0;
+    edges = '0;
+  end
+  always @(posedge cmp_i)
+    if (rst_n) begin
+      n++;
+      next = n ^ (n >> 1);
+      if (mode == BINARY_UP || mode == BINARY_DOWN)
+        next = n;
+      if (mode == BINARY_DOWN)
+        for (int k = 7; k >= 0; k--) #10 edges[k] = next[k];
+      else if (mode == GLITCH) begin
+        #200 edges = next;
+        #50 edges[7] = ~edges[7];
+        #50 edges[7] = ~edges[7];
+      end else if (mode == UNKNOWN)
+        #200 edges = n == 5 ? 8'bx : next;
+      else if (mode != STUCK)
+        for (int k = 0; k < 8; k++) #10 edges[k] = next[k];
+    end
+endmodule
+"""
+
+MODES = ("gray", "binary_up", "binary_down", "stuck", "glitch", "unknown")
+
+
+@pytest.fixture(scope="module")
+def stub(tmp_path_factory):
+    work = tmp_path_factory.mktemp("ctrl_stub")
+    (work / "stub.sv").write_text(STUB)
+    binary = work / "stub.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), logic_bench.BENCH,
+                    str(work / "stub.sv")], check=True)
+    return binary
+
+
+# Without a park the small case gives 36 input edges, at 7 + 26.3 k us; a binary count
+# moves more than one bit on the 18 steps to an even count.
+@pytest.mark.parametrize("mode, misses", [
+    ("gray", 0), ("binary_up", 18), ("binary_down", 18), ("stuck", 36), ("glitch", 36),
+    ("unknown", 2),
+])
+def test_counter_check_known_answers(stub, tmp_path, mode, misses):
+    case = small_case()
+    case.input_offsets += [0] * 10
+    path = written(tmp_path, case)
+    done = subprocess.run(["vvp", "-n", str(stub), f"+case={path}",
+                           f"+mode={MODES.index(mode)}"], capture_output=True, text=True)
+    found = logic_bench.figures(done.stdout, logic_bench.CASE_FIGURES)
+    assert (found["counter_edges"], found["counter_misses"]) == (36, misses)
+    assert found["failures"] == misses + 2  # and the two words that never came
+
+
+def test_counter_without_its_name_fails(tmp_path):
+    source = tmp_path / "renamed.sv"
+    source.write_text(STUB.replace("edges", "count"))
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "renamed.vvp"),
+                           logic_bench.BENCH, str(source)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "edges" in done.stdout + done.stderr

@@ -126,3 +126,121 @@ def test_check_near():
                   "closest_lead_ps": 20}, {"near_edges": 0, "closest_lead_ps": -1}):
         with pytest.raises(logic_bench.BenchError):
             logic_bench.check_near("gate", "tt_near_end", found, "end")
+
+
+def flop(name, bit, clock="cmp_i", net="edges", pins=("CLK", "D", "Q", "RESET_B")):
+    nets = {"CLK": clock, "D": f"_001_[{bit}]", "Q": f"{net}[{bit}]", "RESET_B": "rst_n"}
+    body = ",\n".join(f"    .{pin}({nets[pin]})" for pin in pins)
+    return f"  sg13g2_dfrbpq_1 {name} (\n{body}\n  );\n"
+
+
+def netlist(flops):
+    return ("module ctrl(clk, cmp_i);\n  input cmp_i;\n  wire [7:0] edges;\n"
+            "  sg13g2_nand2_1 _100_ (\n    .A(edges[2]),\n    .B(edges[1]),\n    .Y(_050_)\n  );\n"
+            + "".join(flops) + "endmodule\n")
+
+
+NAMES = [f"_{300 + bit}_" for bit in range(8)]
+
+
+FOUND = [(name, f"edges[{bit}]") for bit, name in enumerate(NAMES)]
+
+
+def test_counter_flops_known_answer():
+    text = netlist(flop(name, bit) for bit, name in enumerate(NAMES))
+    assert logic_bench.counter_flops(text) == FOUND
+    assert logic_bench.counter_define(FOUND) == \
+        "-DCOUNTER={" + ",".join(f"dut.edges[{bit}]" for bit in range(7, -1, -1)) + "}"
+
+
+def test_counter_flops_either_order():
+    # instances listed MSB first and pins in another order give the same answer
+    text = netlist(flop(name, bit, pins=("Q", "RESET_B", "D", "CLK"))
+                   for bit, name in reversed(list(enumerate(NAMES))))
+    assert logic_bench.counter_flops(text) == FOUND
+
+
+def test_counter_flops_after_place_and_route():
+    # escaped bit names and instance names, and clock tree nets, as the stock flow writes them
+    flops = [f" sg13g2_dfrbpq_1 \\edges[{bit}]$_DFF_PN0_  (.RESET_B(rst_n),\n    .D(_00{bit}_),\n"
+             f"    .Q(\\edges[{bit}] ),\n    .CLK(clknet_1_{bit % 2}__leaf_cmp_i));\n"
+             for bit in range(8)]
+    found = logic_bench.counter_flops(netlist(flops))
+    assert found == [(f"\\edges[{bit}]$_DFF_PN0_", f"\\edges[{bit}]") for bit in range(8)]
+    assert logic_bench.counter_define(found).startswith("-DCOUNTER={dut.\\edges[7] ,dut.")
+
+
+@pytest.mark.parametrize("flops", [
+    [flop(name, bit) for bit, name in enumerate(NAMES) if bit != 5],
+    [flop(name, bit, net="count") for bit, name in enumerate(NAMES)],
+    [flop(name, bit, clock="cmp_r" if bit == 3 else "cmp_i") for bit, name in enumerate(NAMES)],
+    [flop(name, bit) for bit, name in enumerate(NAMES)] + [flop("_399_", 4)],
+    [flop(name, bit) for bit, name in enumerate(NAMES)] + [flop("_399_", 8)],
+    [],
+])
+def test_counter_flops_missing_or_wrong(flops):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.counter_flops(netlist(flops))
+
+
+def sdf(delays, timescale="1ns"):
+    cells = "".join(f""" (CELL
+  (CELLTYPE "sg13g2_dfrbpq_1")
+  (INSTANCE {name})
+  (DELAY
+   (ABSOLUTE
+    (IOPATH CLK Q ({rise}) ({fall}))
+    (IOPATH RESET_B Q () (0.000:0.000:0.000))
+   )
+  )
+ )
+""" for name, (rise, fall) in delays.items())
+    return f'(DELAYFILE\n (SDFVERSION "3.0")\n (TIMESCALE {timescale})\n{cells})\n'
+
+
+DELAYS = {"_300_": ("0.226:0.231:0.236", "0.219:0.223:0.227"),
+          "_301_": ("0.239:0.246:0.252", "0.212:0.216:0.219")}
+
+
+def test_clock_to_output_known_answer():
+    found = logic_bench.clock_to_output(sdf(DELAYS), ["_300_", "_301_"])
+    assert found == {"_300_": (231, 223), "_301_": (246, 216)}
+    assert logic_bench.sweep_leads(found) == list(range(205, 261, 5))
+
+
+def test_clock_to_output_either_order():
+    reverse = dict(reversed(list(DELAYS.items())))
+    ps = {name: tuple(":".join(str(round(float(value) * 1000)) for value in triplet.split(":"))
+                      for triplet in pair) for name, pair in reverse.items()}
+    found = logic_bench.clock_to_output(sdf(ps, "1ps"), ["_301_", "_300_"])
+    assert found == {"_300_": (231, 223), "_301_": (246, 216)}
+    assert logic_bench.sweep_leads(found) == list(range(205, 261, 5))
+
+
+@pytest.mark.parametrize("text, names", [
+    (sdf(DELAYS), ["_300_", "_302_"]),
+    (sdf(DELAYS).replace("0.226:0.231:0.236", "0.226::0.236"), ["_300_"]),
+    (sdf(DELAYS).replace("0.226:0.231:0.236", "0.226:x:0.236"), ["_300_"]),
+    (sdf(DELAYS).replace("0.219:0.223:0.227", "0.000:0.000:0.000"), ["_300_"]),
+    (sdf(DELAYS).replace("(TIMESCALE 1ns)", ""), ["_300_"]),
+    (sdf(DELAYS, "1us"), ["_300_"]),
+    (sdf(DELAYS).replace("IOPATH CLK Q", "IOPATH D Q"), ["_300_"]),
+    (sdf(DELAYS) + sdf({"_300_": DELAYS["_300_"]}), ["_300_"]),
+])
+def test_clock_to_output_garbled(text, names):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.clock_to_output(text, names)
+
+
+def test_sweep_leads_out_of_range():
+    for delays in ({}, {"_300_": (5.0, 4.0)}, {"_300_": (1995.0, 1990.0)}):
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.sweep_leads(delays)
+
+
+def test_check_lead():
+    logic_bench.check_lead("gate", "tt_step_215ps", {"near_edges": 4, "closest_lead_ps": 215}, 215)
+    for found in ({"near_edges": 4, "closest_lead_ps": 220}, {"near_edges": 0,
+                  "closest_lead_ps": -1}):
+        with pytest.raises(logic_bench.BenchError):
+            logic_bench.check_lead("gate", "tt_step_215ps", found, 215)

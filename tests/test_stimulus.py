@@ -98,3 +98,23 @@ def test_near_end_places_the_edge():
     assert case.timing.input.first_period_s == pytest.approx(
         32 * timing.reference.period_s - 9 * timing.input.period_s - 500e-12, abs=1e-13)
     assert all(word.code == 10 and word.lower == (9, False) for word in case.words)
+
+
+def test_binary_step_bits():
+    assert [stimulus.binary_step_bits(value) for value in (1, 2, 3, 16, 80, 96, 112, 128)] == \
+        [1, 2, 1, 5, 5, 6, 5, 8]
+    assert stimulus.binary_step_bits(0) == 8  # 255 to 0
+    assert stimulus.binary_step_bits(256) == 8
+
+
+def test_counter_step_case():
+    case = stimulus.counter_step_case("step", 430e-12, 215e-12)
+    timing = stimulus.quantized(stimulus.model_timing("tt", 15e-9))
+    assert case.timing.input.first_period_s == pytest.approx(
+        32 * timing.reference.period_s - 14 * timing.input.period_s - 645e-12, abs=1e-13)
+    assert tuple(word.counter for word in case.words) == stimulus.STEP_ENDS
+    assert all(stimulus.binary_step_bits(word.counter) >= 5 for word in case.words)
+    assert all((word.code, word.ovf, word.lower) == (15, False, (14, False))
+               for word in case.words)
+    assert [name for _, name, _ in case.schedule] == ["rst_n", "en"]
+    assert case.near == "end"

@@ -106,8 +106,28 @@ wraps), `en` and `rst_n` changed mid-conversion, random schedules, and input edg
 reference edge on the mapped netlist. An input edge 100 ps ahead of the window's last reference edge
 is missed by the counter snapshot, so that word is one count low, which the bench accepts. A parking
 edge 100 ps ahead of a reference edge delays the start by one reference period and leaves the word
-exact. The planted logic fault (tests/faults/ctrl_overflow_not_sticky.patch) gives 8 failures. The
-bench takes about 6 CPU seconds.
+exact.
+
+The input counter is Gray-coded so that a snapshot never reads a half-moved word, and the bench
+checks it on both views. After each `cmp_i` edge taken with `rst_n` high, exactly one bit of the
+counter's flip-flop outputs (`edges`) must move before the next edge; each miss is a failure. On the
+mapped netlist the bench finds these outputs by name and fails if they are missing. The power
+bench's gate-level run of the routed netlist checks them the same way, by the escaped names the flow
+gives them. In the logic bench, all 7649 edges on the RTL and all 9196 on the mapped netlist moved
+one bit. On the mapped netlist, the bench also sweeps the last input edge of each window across the
+counter's clock-to-output spread. That spread is 216 to 246 ps in the SDF, and Icarus keeps the
+cells' delays to 10 ps. The sweep runs from 205 to 260 ps ahead of the window's last reference edge,
+in 5 ps steps, with the windows ending on the counter's steps to 80, 96, 112 and 128. Each of those
+steps moves five to eight bits of a binary count. Of the 48 words, 30 were one count low (all four
+up to 230 ps) and 18 exact (all four from 255 ps), and none was anything else.
+
+The planted fault tests/faults/ctrl_binary_counter.patch replaces the Gray counter with a plain
+binary counter. It gives 8414 failures in the logic bench. On the RTL, 3813 of 7649 edges moved more
+than one bit, and on the mapped netlist 4581 of 9196 did. In the sweep, 20 of the 48 words read a
+half-moved count, a false `ovf` or a wrong code, with leads from 215 to 240 ps; that counter's
+clock-to-output spread was 208 to 238 ps. The overflow fault
+(tests/faults/ctrl_overflow_not_sticky.patch) gives 8 failures. The bench takes about 6 CPU seconds
+(6.1 to 6.4 in four runs, against 5.2 without the counter checks).
 
 The control is run through the kit's stock OpenROAD flow (`make flow`, flow/config.mk and
 flow/ctrl.sdc) into build/flow. Each of `cmp_i`, `cmp_r` and `clk` is constrained at its fastest
