@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from analysis.edges import WaveformError, crossings, read_table
+from simulation.waveforms import WaveformError, crossings, read_table
 
 LOOPS = ("i", "r")
 THRESHOLDS = ("vth_lo", "vth_hi_i", "vth_hi_r")
@@ -82,15 +82,17 @@ def step(table, name, edge):
 
 
 def threshold_steps(table, vdd):
-    """Largest step of any threshold at any output edge, and each loop's net charge a period."""
-    largest = 0.0
+    """Largest step of a threshold that the other comparator uses at one comparator's output edge, its
+    own largest step, and each loop's net charge a period."""
+    largest = own = 0.0
     charges = {}
     capacitance = decoupling()
-    for loop in LOOPS:
+    for loop, other in (("i", "r"), ("r", "i")):
         rising, falling = edges(table, f"cmp_{loop}", vdd, SETTLE)
         for edge in np.concatenate([rising, falling]):
-            for name in THRESHOLDS:
+            for name in ("vth_lo", f"vth_hi_{other}"):
                 largest = max(largest, abs(step(table, name, edge)))
+            own = max(own, abs(step(table, f"vth_hi_{loop}", edge)))
         if len(rising) < 2:
             raise WaveformError(f"cmp_{loop} has no whole period after {SETTLE * 1e6:g} us")
         start, stop = rising[-2], rising[-1]
@@ -98,7 +100,7 @@ def threshold_steps(table, vdd):
         for name in ("vth_lo", f"vth_hi_{loop}"):
             moved = sum(step(table, name, edge) for edge in period_edges)
             charges[f"charge_{name}_{loop}_fc"] = moved * capacitance[name] * 1e15
-    return largest, charges
+    return largest, own, charges
 
 
 def overlap(table, loop, vdd):
@@ -121,22 +123,16 @@ def overlap(table, loop, vdd):
 
 
 def crossing(table, vdd, upper):
-    """Output edges and delay of one slow crossing of the input comparator."""
+    """Output edges of one slow crossing of the input comparator, and how far past its threshold the
+    ramp stood at the first edge (offset and overshoot together), in volts."""
     rising, falling = edges(table, "cmp_i", vdd)
     count = len(rising) + len(falling)
-    threshold = "vth_hi_i" if upper else "vth_lo"
-    difference = table["ramp_i"] - table[threshold]
-    if upper:
-        reached = crossings(table["time"], difference, 0.0, rising=True)
-        first = rising
-    else:
-        reached = crossings(table["time"], difference, 0.0, rising=False)
-        first = falling
-    if len(reached) == 0:
-        raise WaveformError(f"ramp_i never reaches {threshold} in the slow crossing")
+    first = rising if upper else falling
     if len(first) == 0:
         return count, None
-    return count, first[0] - reached[0]
+    threshold = "vth_hi_i" if upper else "vth_lo"
+    past = value_at(table, "ramp_i", first[0]) - value_at(table, threshold, first[0] - SLOPE_GAP)
+    return count, past if upper else -past
 
 
 def figures(loops, lower, upper, vdd):
@@ -151,19 +147,20 @@ def figures(loops, lower, upper, vdd):
         lines[f"period_{loop}_us"] = period * 1e6
     lines["tau_us"] = 0.5 * (delays["i"] + delays["r"]) * 1e6
 
-    largest, charges = threshold_steps(loops, vdd)
+    largest, own, charges = threshold_steps(loops, vdd)
     lines["threshold_step_mv"] = largest * 1e3
+    lines["own_step_mv"] = own * 1e3
     lines.update(charges)
     lines["charge_fc"] = max(abs(value) for value in charges.values())
     lines["overlap_ns"] = max(overlap(loops, loop, vdd) for loop in LOOPS) * 1e9
 
     counts = []
     for name, table, is_upper in (("lo", lower, False), ("hi", upper, True)):
-        count, slow_delay = crossing(table, vdd, is_upper)
+        count, past = crossing(table, vdd, is_upper)
         counts.append(count)
         lines[f"slow_edges_{name}"] = count
-        if slow_delay is not None:
-            lines[f"slow_delay_{name}_us"] = slow_delay * 1e6
+        if past is not None:
+            lines[f"slow_trip_{name}_mv"] = past * 1e3
     lines["edge_count_error"] = max(abs(count - 1) for count in counts)
     return lines
 

@@ -28,10 +28,11 @@ def main():
         table = read_table(os.path.join(folder, name), ["cmp_i", "cmp_r"])
         start = start_time(table, vdd)
         if start is None:
-            # never steady within the run, so the run length is a lower bound that fails the row
-            start = float(table["time"][-1])
+            # the run ends soon after the slowest measured start, so a loop still settling at its end
+            # has no start time to print, and the run fails rather than pass on a lower bound
             print(f"startup_figures: a loop of {name} is not steady by the end of the run",
                   file=sys.stderr)
+            return 1
         worst = max(worst, start)
         print(f"start_{name.split('_')[1].split('.')[0]}_us = {start * 1e6:.6g}")
     print(f"start_us = {worst * 1e6:.6g}")

@@ -1,5 +1,6 @@
 maznanocount start-up from a supply ramp, capacitors at each rail
-.param iin=16n iref=32n rail=0
+.param iin=28n iref=32n rail=0 ref_int=0
+.csparam ref_int_flag={ref_int}
 .include $ROOT/benches/trim_code.inc
 .include $ROOT/spice/maznanocount.spice
 
@@ -26,10 +27,17 @@ xdut vdd 0 iin iref trim2 trim1 trim0 park_i cmp_i cmp_r maznanocount
 * a tighter current tolerance than the other benches, because the settling from the rails at ff_hot
 * otherwise stops with 'timestep too small' at iin or park_i
 .option abstol=1e-14
-.tran 10n 1.1m 0 200n
+* each run ends 0.7 ms after the supply ramp, which holds four steady input periods at 28 nA at
+* ss_cold after the slowest start measured
+.tran 10n 0.7m 0 200n
 
 .control
 set num_threads=1
+* the on-chip reference is not in this converter yet, so a start on it cannot be shown
+if ref_int_flag > 0.5
+  echo error: ref_int = 1 asks for the on-chip reference, which this converter does not contain
+  quit 1
+end
 save cmp_i cmp_r
 set wr_singlescale
 set wr_vecnames

@@ -50,7 +50,7 @@ def test_later_loop_of_the_worse_run_swapped(tmp_path, monkeypatch, capsys):
     assert lines["start_us"] == pytest.approx(320, abs=1e-3)
 
 
-def test_loop_that_never_settles_counts_as_the_run_length(tmp_path, monkeypatch, capsys):
+def test_loop_that_never_settles_fails(tmp_path, monkeypatch, capsys):
     write_run(tmp_path / "startup_low.dat", 200e-6, 220e-6)
     edges = [20e-6 * 1.08 ** k for k in range(1, 40) if 20e-6 * 1.08 ** k < STOP - 10e-6]
     signals = {"cmp_i": synthetic.pulses(edges, 2e-6),
@@ -58,9 +58,9 @@ def test_loop_that_never_settles_counts_as_the_run_length(tmp_path, monkeypatch,
     synthetic.write(tmp_path / "startup_high.dat", synthetic.table(signals, STOP))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(synthetic.VDD))
-    assert startup_figures.main() == 0
+    assert startup_figures.main() == 1
     printed = capsys.readouterr()
-    assert "start_us = 700" in printed.out
+    assert "start_us" not in printed.out
     assert "not steady" in printed.err
 
 
