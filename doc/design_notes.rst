@@ -69,8 +69,8 @@ i_I through ``diff``, and a PMOS level shift (0.3/20 um, gate on ``vss``) sits b
 the diode. 1:1 copies of the diode, cascoded from ``vth_hi_r``, sink the difference at the
 ``vth_hi_r`` end of R_c and, folded through a PMOS diode, source it at the ``vth_hi_i`` end, so
 R_H carries I_H alone. R_c is (1 + trim) x 110 kohm in units of 32 um of 0.5 um rhigh, shorted by
-transmission gates from ``trim[2:0]``, and the trim search on the extracted core chose code 4. The
-thresholds are decoupled by MIM capacitors, 8 pF on each upper threshold and 21.6 pF in four units
+transmission gates from ``trim[2:0]``, and the trim search on the extracted core chose code 6. The
+thresholds are decoupled by MIM capacitors, 5.4 pF on each upper threshold and 10.8 pF in two units
 on ``vth_lo``.
 
 Compensation mirror running ahead at low current
@@ -136,17 +136,25 @@ Trim range off centre
   code 7, the top of the range, with +0.087 LSB left, because the extracted wiring lengthened the
   loop delay. With the resized comparator and the rhigh bias it chose code 7 again at +0.010 LSB.
   The R_c unit was lengthened from 18 to 32 um of rhigh (62 to 110 kohm), and the search on the
-  extracted core then chose code 4 at -0.072 LSB, with steps of about 0.165 LSB.
+  extracted core then chose code 4 at -0.072 LSB, with steps of about 0.165 LSB. The
+  break-before-make select lengthened the loop delay on the extracted core (the comparator bench
+  gives 1.59 us at typical with 28 nA in), and the search (``make trim``) chose code 6 at
+  -0.048 LSB, with code 7 at -0.206 LSB.
 
 Comparator
 ----------
 
 The two comparators are identical. Each compares its ramp with one threshold at a time in a single
 PMOS input pair in weak inversion with a 56 nA tail, 7/4 of its bias diode. The pair's diode loads
-carry a cross-coupled pair, followed by a push-pull stage and two output inverters, the first of
-them current-limited from the bias line. A threshold select of minimum-size switches feeds the
-upper threshold to the pair while the output is low and ``vth_lo`` while it is high, so the
-comparator's offset shifts its window without changing its hysteresis.
+carry a cross-coupled pair, followed by a push-pull stage and a current-limited inverter
+(``inverted``). A Schmitt trigger turns ``inverted`` into the full-swing ``decision``, and two
+cross-coupled NAND gates drive the threshold select: the NMOS and PMOS switch of each side close
+only once both switches of the other side are open, and the output ``out`` is the lower side's
+enable. The select feeds the upper threshold to the pair while the output is low and ``vth_lo``
+while it is high, so the comparator's offset shifts its window without changing its hysteresis,
+and the steering cell reverses only once the select has committed to the new threshold. The
+select gates are long-channel (0.5 um) gates, except the output driver, to keep their leakage and
+crowbar current small.
 
 Latch hysteresis would spread the window
   A cross-coupled load strong enough to latch adds hysteresis that depends on four load devices,
@@ -171,22 +179,34 @@ Comparator bench found the bias tree at zero current
   supplies, measures after 500 us with a settling check, and holds the thresholds and the bias line
   at their transient values for its DC sweeps.
 
-Select-switch leakage at ff_hot
-  At ``ff_hot`` the minimum-length select switches pass about 0.9 nA from an upper threshold to
-  ``vth_lo`` (19 pA at typical), and this leakage changes with the select state. Most of the 8 to
-  13 fC seen on the threshold nets in the 5.5 us after an edge at ``ff_hot`` is that leakage rather
-  than switching charge (1.25 fC at typical). The comparator bench reports the leakage apart from
-  the edge charge.
+Threshold select made before it broke
+  The first select gated ``xselect_hi_n`` from the current-starved node ``inverted`` and
+  ``xselect_lo_n`` from ``out``. At each lower turning point ``inverted`` rose over about 70 ns
+  while ``out`` was still high, so both NMOS switches conducted together and joined the upper
+  threshold to ``vth_lo`` through the select node. The comparator bench of that design (schematic,
+  ``ff_hot``) measured 12.2 fC leaving the upper threshold and 11.7 fC entering ``vth_lo`` within
+  5.5 us of the lower turning point, and a mean current of 0.77 nA out of the upper threshold. An
+  earlier note put that current down to leakage of the minimum-length switches, and the trial of
+  dummy switches and longer switches (neither moved the charge as a leakage would) is explained by
+  the overlap too. Near full scale the input comparator's share flows through R_c and cancels much
+  of the compensation. The select now takes every gate from a driven, full-swing node through the
+  cross-coupled NAND pair. On the same schematic bench at ``ff_hot`` the mean current out of the
+  upper threshold fell to 5.6 pA, the charge after each edge to 0.5 fC or less, and the
+  comparator's supply current from 256 to 219 nA. The decoupling, sized against the overlap, went
+  from 8, 8 and 21.6 pF to 5.4, 5.4 and 10.8 pF (four 60 um units).
 
-Dummy select switches do not cancel the threshold charge
-  Cancelling the select switches' charge at its source was tried on the comparator bench
-  (schematic, ``tt`` and ``ff_hot``, runs of ``signoff sim ... comparator`` on two patched copies).
-  Dummies of the switch size (0.15/0.13 um, the kit's least width, so a half-size dummy cannot be
-  drawn), shorted on each threshold net and gated in anti-phase, moved the largest edge charge
-  (``kick_fc``, leakage removed) by less than 0.1 fC (tt 1.04 to 1.12 fC, ``ff_hot`` 8.02 to
-  8.03 fC). Select switches of 0.26 um length raised the leakage at ``ff_hot`` from 0.77 to 1.97 nA
-  and the edge charge from 8.0 to 18.2 fC. The charge on the threshold nets is therefore not set by
-  the switch channels, so neither change went in, and the decoupling stays at 8, 8 and 21.6 pF.
+Chatter at the lower threshold with a slow ramp
+  With ``ss`` MOS at 1.08 V and 70 C and ``bcs`` passives, at 4 nA, the input comparator gave 60
+  rising edges in 61 us at its lower threshold. ``inverted`` rose only to 0.65 V, so neither switch
+  to the upper threshold conducted while both switches to ``vth_lo`` were already open. The select
+  node floated toward the ramp, the hysteresis never closed and the decision reversed. The select
+  now closes fully from driven nodes, and the steering direction changes only with the select.
+  With that select, a plain inverter in place of the Schmitt trigger and the smaller decoupling, a
+  1 nA ramp at ``tt`` on the extracted core still gave three output edges within 42 ns at each
+  threshold (one edge with the old 8 pF), because the
+  steering switch and the select kicked ``inverted`` back while the select changed over. The
+  Schmitt trigger holds ``decision`` through those kicks, and the comparator bench gives exactly one
+  edge at each threshold at the three corners and the six crossings.
 
 Core layout
 -----------

@@ -171,12 +171,12 @@ not cover, and its netlists were read against the specification.
    * - 11
      - 37.6 pF of threshold decoupling is most of the core and sets the settling before reset.
      - medium
-     - Not changed. The comparator bench showed that at ``ff_hot`` most of the charge after each
-       edge is leakage of the minimum-length select switches (about 0.9 nA) rather than switching
-       charge. Dummy switches in anti-phase moved the edge charge by less than 0.1 fC, and longer
-       switches raised it, so the decoupling stays.
-     - Comparator bench (``kick_fc``, ``leak_hi_na``, ``leak_lo_na``), the two patched runs in the
-       design notes.
+     - First left unchanged on a leakage explanation that proved wrong: the charge after each edge
+       came from the make-before-break select of finding 15, not from switch leakage. With the
+       select breaking before it makes, the decoupling is 5.4 pF on each upper threshold and 10.8 pF
+       on ``vth_lo`` (21.6 pF in four 60 um units).
+     - Rows ``comparator_threshold_step`` and ``comparator_charge`` (comparator bench on the
+       extracted core, every corner). Every convert row.
    * - 12
      - Every convert log holds "Too many iterations without convergence" right after the stop on
        ``valid``, so a failed run could pass unseen.
