@@ -277,9 +277,9 @@ with it, and a command bench runs its own decks through `$SIGNOFF_HEADER` and `$
 | `startup` | benches/startup.sp, post `python3 -m analysis.startup_figures` | two runs from a supply ramp with both ramps starting at `vss` and at `vdd`, the later of the two loops to oscillate steadily in the worse run | startup, startup_internal_reference |
 | `window` | benches/window.sp, post `python3 -m analysis.window_figures` | both loops free-running with the input stepped from 4 to 28 nA, and the change of the reference period | window_t_r |
 | `tripgen` | benches/tripgen.sp | the trip-point generator fed by both steering cells: thresholds, V_H, compensation error from 1 to 31 nA and over range, headroom of `diff` | comp_linearity, comp_over_range, window_vs_input |
-| `comparator` | benches/comparator.sp | the reference loop's comparator with its real thresholds and loads: delays, period, supply current, static window and offset, threshold charge and select-switch leakage | none |
+| `comparator` | benches/comparator.sp, post `python3 -m analysis.comparator_figures` | both comparators of the extracted core in their loops at 28 nA: loop delay of each, threshold steps at each output edge, charge a period drawn from each threshold, overlap of the two select pairs; then a 1 nA ramp through each threshold of the input comparator: output edges and trip point | comparator_one_edge, comparator_select_overlap, comparator_charge, comparator_threshold_step |
 | `steer` | benches/steer.sp | one steering cell with the bias: gains, pin voltage, compliance, leakage, supply currents and switching kicks | none |
-| `model` | `python3 -m model.bench` | block runs on the extracted core at the corner, the behavioural model's sweep of 0 to 32 nA in 0.1 nA steps, and its input period at 16 nA against both loops on transistors | dnl, missing_codes, model_period, inl (stretch) |
+| `model` | `python3 -m model.bench` | block runs on the extracted core at the corner, the behavioural model's sweep of 0 to 32 nA in 0.1 nA steps, and its input period at 16 nA against both loops on transistors | dnl, missing_codes, model_period, model_ratio_error, model_yield (`ff_hot`), inl (stretch) |
 | `logic` | `python3 -m analysis.logic_bench`, no corners | rtl/ctrl.sv and its mapped netlist in Icarus against the words of the event-level model, and the reset test | logic_bench, logic_reset |
 | `flow` | `python3 -m analysis.flow_figures`, no corners | the control through the stock OpenROAD flow, its routing violations and its slack in OpenSTA at the slow and fast Liberty | flow_routing, flow_setup, flow_hold |
 | `overrange` | benches/convert.sp, post `python3 -m analysis.convert_figures` | the convert deck at 0, 100 nA and 1 uA (`make overrange`) | none |
