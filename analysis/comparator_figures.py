@@ -103,23 +103,28 @@ def threshold_steps(table, vdd):
     return largest, own, charges
 
 
-def overlap(table, loop, vdd):
-    """Longest time in which a switch of each select pair has its gate on, in seconds."""
+def overlap(table, loop, vdd, after=SETTLE):
+    """Longest time after a settling time in which a switch of each select pair has its gate on,
+    in seconds."""
     level = vdd / 2
-    upper_on = (table[f"enable_hi_{loop}"] > level) | (table[f"hi_off_{loop}"] < level)
-    lower_on = (table[f"cmp_{loop}"] > level) | (table[f"lo_off_{loop}"] < level)
-    both = upper_on & lower_on
-    longest, start = 0.0, None
-    time = table["time"]
-    for index, on in enumerate(both):
-        if on and start is None:
-            start = time[index - 1] if index else time[index]
-        elif not on and start is not None:
-            longest = max(longest, time[index] - start)
-            start = None
-    if start is not None:
-        longest = max(longest, time[-1] - start)
-    return longest
+    keep = table["time"] >= after
+    time = table["time"][keep]
+    if len(time) < 2:
+        raise WaveformError(f"no select gates of loop {loop} after {after * 1e6:g} us")
+
+    # each gate's margin past mid-supply, positive while its switch conducts, so that the
+    # overlap is timed by interpolated crossings and not by the simulator's time steps
+    upper = np.maximum(table[f"enable_hi_{loop}"][keep] - level, level - table[f"hi_off_{loop}"][keep])
+    lower = np.maximum(table[f"cmp_{loop}"][keep] - level, level - table[f"lo_off_{loop}"][keep])
+    both = np.minimum(upper, lower)
+
+    starts = list(crossings(time, both, 0.0, rising=True))
+    stops = list(crossings(time, both, 0.0, rising=False))
+    if both[0] > 0:
+        starts.insert(0, time[0])
+    if both[-1] > 0:
+        stops.append(time[-1])
+    return max((stop - start for start, stop in zip(starts, stops)), default=0.0)
 
 
 def crossing(table, vdd, upper):
