@@ -87,7 +87,7 @@ def write_comparator(out, log, corners, samples, stream):
     rows = []
     for corner in corners:
         for sample in range(1, samples + 1):
-            figures = printed(os.path.join(run_folder(out, "comparator", corner, sample), "run.log"),
+            figures = printed(os.path.join(run_folder(out, "comparator", corner, sample), "post.log"),
                               ["tau_i_us", "tau_r_us"])
             rows.append([corner, sample, f"{figures['tau_i_us']:.6g}", f"{figures['tau_r_us']:.6g}"])
     stream.write(generated_line(COMPARATOR_TARGET, (

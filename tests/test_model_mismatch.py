@@ -42,8 +42,8 @@ def comparator_runs(out, corners=CORNERS, skip=None):
                 continue
             folder = mismatch_records.run_folder(str(out), "comparator", corner, sample)
             os.makedirs(folder)
-            with open(os.path.join(folder, "run.log"), "w") as log:
-                log.write(f"Circuit: comparator\ntau_us = 0.4\ntau_i_us = {tau_i[sample - 1]:.9g}\n"
+            with open(os.path.join(folder, "post.log"), "w") as log:
+                log.write(f"tau_us = 0.4\ntau_i_us = {tau_i[sample - 1]:.9g}\n"
                           f"tau_r_us            =  {tau_r[sample - 1]:.9g}\nperiod_us = 70\n")
 
 
@@ -87,7 +87,7 @@ def test_comparator_record_of_a_missing_run_is_not_written(tmp_path):
 def test_comparator_record_of_a_run_without_the_figure_is_not_written(tmp_path):
     out = tmp_path / "run"
     comparator_runs(out, ["tt"])
-    with open(os.path.join(mismatch_records.run_folder(str(out), "comparator", "tt", 2), "run.log"), "w") as log:
+    with open(os.path.join(mismatch_records.run_folder(str(out), "comparator", "tt", 2), "post.log"), "w") as log:
         log.write("tau_us = 0.4\n")
     with pytest.raises(mismatch_records.RecordError, match="tau_i_us printed 0 times"):
         mismatch_records.write_comparator(str(out), str(sim_log(tmp_path / "sim.log")), ["tt"], SAMPLES,
