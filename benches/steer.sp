@@ -159,5 +159,12 @@ meas tran tdr when v(dir)=0.6 rise=2
 meas tran trr when isense=0 fall=1 from=59.9u
 let delay = (trr - tdr)*1e9
 echo "delay_ns_dir_rise = $&delay"
+
+* over range, the input current at which the pin comes within 0.1 V of the supply
+dc iin 10n 2u 10n
+let limit = vs - 0.1
+meas dc ilimit when v(iin)=$&limit
+let ilimit_ua = ilimit*1e6
+echo "pin_limit_ua = $&ilimit_ua"
 .endc
 .end
