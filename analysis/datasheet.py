@@ -2,19 +2,25 @@
 
 import csv
 import json
+import math
 import os
+import re
 import sys
+
+from analysis import bench_sources
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RESULTS = os.path.join(ROOT, "results")
 CORNERS = ("tt", "ss_cold", "ff_hot")
-CHARACTERIZATION = "results/characterization.csv"
-MODEL = "results/model_figures.csv"
-LOGIC = "results/logic_figures.csv"
+CHARACTERIZATION = "characterization.csv"
+MODEL = "model_figures.csv"
+LOGIC = "logic_figures.csv"
+OVERRANGE = "overrange.txt"
 
-EXTRACTED = "extracted core, ``make characterize``"
-SCHEMATIC = "schematic, ``make characterize``"
-MODELLED = "model, ``make model-results``"
+CHARACTERIZE = "``make characterize``"
+MODELLED = "model, model bench, ``make model-results``"
+CLOCK_HZ = 32768
+PIN_INPUTS = ("1n", "4n", "16n", "32n")
 
 DIAGRAM = r"""
 ::
@@ -40,25 +46,32 @@ class ResultError(Exception):
 
 
 class Figures:
-    """Figures of one results table, looked up by bench, corner, point and name."""
+    """Figures of one results table, looked up by bench, corner, point and name.
 
-    def __init__(self, relative):
-        self.path = os.path.join(ROOT, relative)
-        self.name = relative
+    A figure without a record reads as nan and is listed in missing, so that the document names
+    every missing record at once and is never written with one.
+    """
+
+    def __init__(self, name, folder=RESULTS):
+        self.path = os.path.join(folder, name)
+        self.name = f"results/{name}"
         self.values = {}
+        self.missing = []
         with open(self.path) as table:
             rows = csv.DictReader(line for line in table if not line.startswith("#"))
             for row in rows:
                 key = (row["bench"], row["corner"], row["point"], row["name"])
                 self.values[key] = float(row["value"])
         if not self.values:
-            raise ResultError(f"{relative} holds no figure")
+            raise ResultError(f"{self.name} holds no figure")
 
     def get(self, bench, corner, name, point=""):
-        try:
-            return self.values[(bench, corner, point, name)]
-        except KeyError:
-            raise ResultError(f"{self.name}: no {bench} {name} at {corner} {point}") from None
+        key = (bench, corner, point, name)
+        if key not in self.values:
+            if key not in self.missing:
+                self.missing.append(key)
+            return math.nan
+        return self.values[key]
 
     def over(self, bench, name, point="", corners=CORNERS):
         return [self.get(bench, corner, name, point) for corner in corners]
@@ -68,6 +81,17 @@ class Figures:
         found = {point for (b, c, point, figure) in self.values
                  if b == bench and c == corner and name in (None, figure)}
         return sorted(found, key=lambda point: float(point.split("=")[1]) if point else 0.0)
+
+    def absent(self):
+        """The missing records, each figure once with the corners and points that lack it."""
+        figures = {}
+        for bench, corner, point, name in self.missing:
+            figures.setdefault((bench, name), []).append(" ".join(filter(None, [corner, point])))
+        return [f"{bench} {name} at {', '.join(where)}" for (bench, name), where in figures.items()]
+
+    def check(self):
+        if self.missing:
+            raise ResultError(f"{self.name} has no record of " + "; ".join(self.absent()))
 
 
 def number(value, digits=3):
@@ -94,59 +118,137 @@ def spread(values, digits=3):
     return [number(min(values), digits), number(values[0], digits), number(max(values), digits)]
 
 
-def characteristics(measured, model):
+def span(values, digits=3):
+    low, high = number(min(values), digits), number(max(values), digits)
+    return low if low == high else f"{low} to {high}"
+
+
+def source(kinds, bench, target=CHARACTERIZE):
+    kind = "extracted core" if kinds[bench] == "extracted" else "schematic"
+    return f"{kind}, {bench} bench, {target}"
+
+
+def characteristics(measured, model, kinds):
     point = {iin: f"iin={iin:g}" for iin in (4e-9, 16e-9, 28e-9)}
-    word_error = [max(measured.get("convert", corner, "abs_error_lsb", point[iin])
-                      for iin in point) for corner in CORNERS]
+    codes = {corner: [measured.get("convert", corner, "error_lsb", point[iin]) for iin in point]
+             for corner in CORNERS}
+    ratios = {corner: [measured.get("convert", corner, "ratio_error_lsb", point[iin]) for iin in point]
+              for corner in CORNERS}
     # at 1 nA the window can hold a single input edge, which gives no ratio of periods
     ratio = {corner: [measured.get("convert", corner, "ratio_error_lsb", p)
                       for p in measured.points("convert", corner, "ratio_error_lsb")
                       if float(p.split("=")[1]) >= 4e-9]
              for corner in CORNERS}
-    ratio_low = [min(values) for values in ratio.values()]
-    ratio_high = [max(values) for values in ratio.values()]
     rates = [min(measured.get("convert", corner, "rate_sps", p)
                  for p in measured.points("convert", corner)) for corner in CORNERS]
     conversion = [max(measured.get("convert", corner, "t_conv_us", p)
                       for p in measured.points("convert", corner)) for corner in CORNERS]
+    period_error = [100 * (modelled - simulated) / simulated
+                    for modelled, simulated in zip(model.over("model", "model_period_us"),
+                                                   model.over("model", "transistor_period_us"))]
+
+    def signed(values):
+        everything = [value for corner in CORNERS for value in values[corner]]
+        return [number(min(everything)), span(values["tt"]), number(max(everything))]
+
+    convert = source(kinds, "convert")
+    comparator = source(kinds, "comparator")
     rows = [
         ["Resolution", "", "", "5 bits and ``ovf``", "", "", "design"],
-        ["Word error, \\|code - floor(32 i_I / I_R)\\|", "4, 16 and 28 nA, trim 4",
-         *spread(word_error), "LSB", EXTRACTED],
-        ["Ratio error before the floor", "4 to 31 nA, trim 4", number(min(ratio_low)),
-         number(min(ratio["tt"])) + " to " + number(max(ratio["tt"])), number(max(ratio_high)),
-         "LSB", EXTRACTED],
+        ["Code error, code - floor(32 i_I / I_R)", "4, 16 and 28 nA, trim 4", *signed(codes), "LSB",
+         convert],
+        ["Ratio error, 32 T_R / T_I - 32 i_I / I_R", "4, 16 and 28 nA, trim 4", *signed(ratios), "LSB",
+         convert],
+        ["Ratio error, 32 T_R / T_I - 32 i_I / I_R", "4 to 31 nA, trim 4", *signed(ratio), "LSB", convert],
         ["Reference period T_R", "16 nA", *spread(measured.over("convert", "t_r_us", point[16e-9])),
-         "us", EXTRACTED],
-        ["Guaranteed rate, 1 / (2 T_REF + 2 T_R)", "1 to 31 nA", *spread(rates), "S/s", EXTRACTED],
+         "us", convert],
+        ["Guaranteed rate, 1 / (2 T_REF + 2 T_R)", "1 to 31 nA", *spread(rates), "S/s", convert],
         ["Conversion time, first result after power-up", "1 to 31 nA", *spread(conversion), "us",
-         EXTRACTED],
+         convert],
         ["Start-up time of both loops", "supply ramp, capacitors at either rail",
-         *spread(measured.over("startup", "start_us")), "us", EXTRACTED],
+         *spread(measured.over("startup", "start_us")), "us", source(kinds, "startup")],
         ["Change of T_R with the input", "4 to 28 nA",
-         *spread(measured.over("window", "t_r_shift_pct"), 2), "%", EXTRACTED],
+         *spread(measured.over("window", "t_r_shift_pct"), 2), "%", source(kinds, "window")],
         ["DNL, largest \\|DNL\\| of codes 1 to 30", "0 to 32 nA in 0.1 nA steps",
          *spread(model.over("model", "dnl_lsb"), 2), "LSB", MODELLED],
         ["INL, end-point line", "0 to 32 nA in 0.1 nA steps",
          *spread(model.over("model", "inl_lsb"), 2), "LSB", MODELLED],
         ["Missing codes", "0 to 32 nA in 0.1 nA steps",
          *spread(model.over("model", "missing_codes")), "codes", MODELLED],
-        ["Input period, model against transistors", "16 nA",
-         *spread(model.over("model", "period_error_pct"), 2), "%", MODELLED],
+        ["Input period error of the model, (T_model - T_transistor) / T_transistor", "16 nA",
+         *spread(period_error, 2), "%", MODELLED],
         ["Upper window V_H = vth_hi_r - vth_lo", "32 nA", *spread(measured.over("tripgen", "v_h_mv")),
-         "mV", SCHEMATIC],
+         "mV", source(kinds, "tripgen")],
         ["Lower threshold vth_lo", "", *spread(measured.over("tripgen", "vth_lo_v")), "V",
-         SCHEMATIC],
-        ["Comparator delay, mean of both turning points", "reference loop",
-         *spread(measured.over("comparator", "tau_us")), "us", SCHEMATIC],
-        ["Comparator offset", "static trip points",
-         *spread(measured.over("comparator", "offset_mv"), 2), "mV", SCHEMATIC],
+         source(kinds, "tripgen")],
+        ["Comparator delay in the loop, mean of both comparators and turning points",
+         "loops closed, 28 nA input", *spread(measured.over("comparator", "tau_us")), "us", comparator],
+        ["Lower trip point, ramp below vth_lo at the output edge (offset and overshoot)",
+         "1 nA ramp", *spread(measured.over("comparator", "slow_trip_lo_mv"), 2), "mV", comparator],
+        ["Upper trip point, ramp above vth_hi_i at the output edge (offset and overshoot)",
+         "1 nA ramp", *spread(measured.over("comparator", "slow_trip_hi_mv"), 2), "mV", comparator],
+        ["Largest step of a threshold at the other comparator's decision", "loops closed, 28 nA input",
+         *spread(measured.over("comparator", "threshold_step_mv"), 2), "mV", comparator],
+        ["Largest net charge a period on a threshold net", "from its step and nominal decoupling",
+         *spread(measured.over("comparator", "charge_fc"), 2), "fC", comparator],
+        ["Overlap of the two threshold select pairs", "gates at mid-supply",
+         *spread(measured.over("comparator", "overlap_ns"), 2), "ns", comparator],
         ["Steering cell source gain", "16 nA", *spread(measured.over("steer", "source_gain"), 4),
-         "", SCHEMATIC],
+         "", source(kinds, "steer")],
         ["Steering cell sink gain", "16 nA", *spread(measured.over("steer", "sink_gain"), 4), "",
-         SCHEMATIC],
+         source(kinds, "steer")],
     ]
     return table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Source"], rows)
+
+
+def pin_table(measured):
+    rows = []
+    for level in PIN_INPUTS:
+        rows.append([f"pin voltage at {level.replace('n', ' nA')}",
+                     *(f"{measured.get('steer', corner, f'pin_v_{level}'):.3f} V" for corner in CORNERS)])
+    rows.append(["input at which the pin comes within 0.1 V of ``vdd``",
+                 *(f"{1e3 * measured.get('steer', corner, 'pin_limit_ua'):.0f} nA" for corner in CORNERS)])
+    return table(["``iin``", *(f"``{corner}``" for corner in CORNERS)], rows)
+
+
+def current(amperes):
+    return f"{amperes * 1e6:g} uA" if amperes >= 1e-6 else f"{amperes * 1e9:g} nA"
+
+
+def listing(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def overrange(folder=RESULTS):
+    """Inputs that the over-range record read as ovf = 1 with code 0, and what the record ran on."""
+    path = os.path.join(folder, OVERRANGE)
+    with open(path) as file:
+        lines = file.read().splitlines()
+    header = re.match(r"^# generated by make overrange: (.+)$", lines[0]) if lines else None
+    if not header:
+        raise ResultError(f"results/{OVERRANGE}: no line '# generated by make overrange: ...'")
+    over = []
+    for line in lines[1:]:
+        match = re.match(r"^overrange \S+ iin=(\S+): (.*)$", line)
+        if not match:
+            raise ResultError(f"results/{OVERRANGE}: unparsed line '{line}'")
+        figures = dict(pair.split("=") for pair in match.group(2).split(", "))
+        if float(match.group(1)) > 32e-9 and figures.get("ovf") == "1" and figures.get("code") == "0":
+            over.append(float(match.group(1)))
+    if not over:
+        raise ResultError(f"results/{OVERRANGE}: no input above 32 nA read as ovf = 1 with code 0")
+    return sorted(over), header.group(1)
+
+
+def timeouts(measured):
+    """Points and corners at which the first conversion ended in the timeout."""
+    found = {}
+    for corner in CORNERS:
+        for point in measured.points("convert", corner):
+            if measured.get("convert", corner, "timeout", point) == 1:
+                found.setdefault(point, []).append(corner)
+    return found
 
 
 def trim_table(params):
@@ -160,8 +262,8 @@ def trim_table(params):
     return table(["trim[2:0]", "R_c (kohm, nominal)", "ratio error at 16 nA (LSB)", ""], rows)
 
 
-def model_yield():
-    path = os.path.join(RESULTS, "model_yield.txt")
+def model_yield(folder=RESULTS):
+    path = os.path.join(folder, "model_yield.txt")
     with open(path) as file:
         lines = [line.split() for line in file if line.strip() and not line.startswith("#")]
     header, rows = lines[0], lines[1:]
@@ -174,15 +276,37 @@ def layout_size(measured):
     return (measured.get("layout", "core", "width_um"), measured.get("layout", "core", "height_um"))
 
 
-def document():
-    measured = Figures(CHARACTERIZATION)
-    model = Figures(MODEL)
-    logic = Figures(LOGIC)
-    with open(os.path.join(RESULTS, "model_params_tt.json")) as file:
+def document(folder=RESULTS):
+    measured = Figures(CHARACTERIZATION, folder)
+    model = Figures(MODEL, folder)
+    logic = Figures(LOGIC, folder)
+    kinds = bench_sources.sources(["convert", "startup", "window", "power", "tripgen", "steer",
+                                   "comparator"])
+    with open(os.path.join(folder, "model_params_tt.json")) as file:
         params_tt = json.load(file)
     width, height = layout_size(measured)
     power = [measured.get("power", "tt", name, "iin=3.2e-08")
              for name in ("analog_uw", "logic_uw", "total_uw")]
+
+    # pin voltage, over range and the result's latency
+    pin_low = min(measured.over("steer", "pin_v_1n"))
+    pin_high = max(measured.over("steer", "pin_v_32n"))
+    limit_ss = measured.get("steer", "ss_cold", "pin_limit_ua")
+    pin_1u_tt = measured.get("steer", "tt", "pin_v_1u")
+    over, over_run = overrange(folder)
+    periods = measured.over("convert", "t_r_us", "iin=1.6e-08")
+    windows = measured.over("convert", "t_ref_us", "iin=1.6e-08")
+    clock_us = 1e6 / CLOCK_HZ
+    timed_out = timeouts(measured)
+    if timed_out:
+        ended = "In " + CHARACTERIZE + " the first conversion ended in the timeout at " + listing(
+            f"{current(float(point.split('=')[1]))} ({listing(f'``{corner}``' for corner in corners)})"
+            for point, corners in timed_out.items()) + "."
+    else:
+        ended = "In " + CHARACTERIZE + " no first conversion ended in the timeout."
+    steer = source(kinds, "steer")
+    tau_i = measured.get("comparator", "tt", "tau_i_us")
+    tau_r = measured.get("comparator", "tt", "tau_r_us")
 
     sections = [
         "..\n   generated by make datasheet (python3 -m analysis.datasheet) from results/; "
@@ -194,7 +318,7 @@ def document():
         "maznanocount is a 5-bit current-to-frequency ADC hard block for IHP SG13G2. It converts a "
         "current of 0 to 32 nA flowing into ``iin`` to ``floor(32 i_I / I_R)``, codes 0 to 31 with an "
         "overflow bit, against a 32 nA reference current into ``iref``. It runs from 1.08 to "
-        "1.32 V at 0 to 70 C and draws about 1 uW.",
+        f"1.32 V at 0 to 70 C and draws {number(power[2], 2)} uW at typical with 32 nA into ``iin``.",
         "",
         "Two identical relaxation loops charge and discharge equal capacitors between two "
         "thresholds. The conversion control parks the input loop until both loops leave their "
@@ -207,8 +331,8 @@ def document():
         "the drawn core (comparator pair, integrating capacitors, trip-point generator) from its "
         "Magic extraction with capacitance, and the steering cells and bias as schematic. "
         "*Schematic* figures are block runs on the schematics. *Model* figures come from the "
-        "behavioural model with the block parameters of the same corner. The runs are the make "
-        "targets named in each row, recorded under results/.",
+        "behavioural model with the block parameters of the same corner. Each row names its bench "
+        "and the make target that ran it, recorded under results/.",
         "",
         "Block diagram",
         "-------------",
@@ -218,8 +342,8 @@ def document():
         "",
         table(["Pin", "Direction", "Level", "Function"], [
             ["``vdd``, ``vss``", "supply", "1.08 to 1.32 V", "analog blocks and control"],
-            ["``iin``", "input, current sink", "0 to 32 nA, pin near 0.3 V",
-             "converted current, over range up to 1 uA"],
+            ["``iin``", "input, current sink", f"0 to 32 nA, pin at {pin_low:.2f} to {pin_high:.2f} V",
+             "converted current"],
             ["``iref``", "input, current sink", "32 nA", "reference current"],
             ["``trim[2:0]``", "input, static", "rail levels", "R_c trim code"],
             ["``clk``", "input", "32.768 kHz", "host clock of ``en``, ``rst_n`` and the result"],
@@ -248,22 +372,47 @@ def document():
         "--------------------------",
         "",
         "Min and max are taken over the three corners and typical is ``tt``, with trim code 4 at "
-        "every corner.",
+        "every corner. Where a row spans several inputs, typical gives the range at ``tt``.",
         "",
-        characteristics(measured, model),
+        characteristics(measured, model, kinds),
         "",
-        "Every test point of the word error sits on a code edge, so an analog count a few "
-        "hundredths below n reads n - 1 and gives a word error of exactly 1. The ratio error "
-        "before the floor shows the margin. A mismatch run of 16 samples at 16 nA, typical, with "
-        "trim code 4 and no trim of its own gave ratio errors from -0.224 to +0.181 LSB (extracted "
-        "core, row ``mismatch`` of the sign-off run of ``.ci/run`` on commit 47761cf, with the "
-        "same circuits).",
+        "Every test point of the code error sits on a code edge, so an analog count a few "
+        "hundredths below n reads n - 1 and gives a code error of -1. The ratio error, taken "
+        "from the measured periods before the floor, shows the margin. A mismatch run of 16 "
+        "samples at 16 nA, typical, with trim code 4 and no trim of its own gave ratio errors from "
+        "-0.224 to +0.181 LSB (extracted core, row ``mismatch`` of the sign-off run of ``.ci/run`` "
+        "on commit 47761cf, before the comparator's break-before-make select, its Schmitt decision "
+        "stage and the smaller threshold decoupling).",
+        "",
+        "The comparator rows come from both loops closed around the extracted core with 28 nA into "
+        "the input cell, and from a 1 nA ramp through each threshold of the input comparator. A "
+        "trip point is positive when the output edge comes after the ramp has passed the "
+        "threshold. The charge on a threshold net is its step at the loop's own output edges, "
+        "summed over a period and multiplied by the net's nominal MIM decoupling. An overlap of "
+        "zero means that one select pair always opened before the other closed. At ``tt`` the "
+        f"input comparator's delay is {number(tau_i)} us and the reference comparator's "
+        f"{number(tau_r)} us.",
         "",
         "Yield over mismatch draws of the steering gains, capacitors, comparator delays and "
         "compensation copies, the whole 0 to 32 nA sweep judged on each draw (model, "
         "``make model-yield``):",
         "",
-        model_yield(),
+        model_yield(folder),
+        "",
+        "Input pin and over range",
+        "------------------------",
+        "",
+        "The input cell takes ``iin`` into a diode and cascode stack, so the pin voltage follows "
+        f"the input current and the corner ({steer}):",
+        "",
+        pin_table(measured),
+        "",
+        "Inputs above 32 nA read ``ovf`` = 1 with code 0, as recorded at "
+        f"{listing(current(amperes) for amperes in over)} ({over_run}, ``make overrange``). The pin "
+        f"stays at least 0.1 V below ``vdd`` up to {1e3 * limit_ss:.0f} nA at ``ss_cold`` (1.08 V). "
+        "The over-range runs drive ``iin`` from an ideal current source, which holds its current "
+        f"whatever the pin voltage, and at 1 uA the steer bench gives {pin_1u_tt:.2f} V on the pin "
+        "at ``tt``.",
         "",
         "Trim",
         "----",
@@ -278,27 +427,41 @@ def document():
         "Result handshake",
         "----------------",
         "",
-        "A result is stored at t1, the 32nd reference edge after t0, in the reference domain, and "
-        "crosses to ``clk`` by a toggle and a two-flop synchronizer. ``code`` and ``ovf`` change "
-        "on the same rising ``clk`` edge that raises ``valid``, 2 to 3 ``clk`` periods after t1, "
-        "and hold until the next ``valid``. Over range reads ``ovf`` = 1 with code 0. An input "
-        "that gives no edge within 32 reference periods of the arm stores code 0 with ``ovf`` = 0.",
+        "The window opens at t0, a reference edge, and closes at t1, the 32nd reference edge after "
+        "it. The control stores the result at the next reference edge, one reference period after "
+        "t1, and the result crosses to ``clk`` by a toggle and a two-flop synchronizer. ``code`` "
+        "and ``ovf`` change on the rising ``clk`` edge that raises ``valid``, 2 to 3 ``clk`` periods "
+        "after the store, and hold until the next ``valid``. Over range reads ``ovf`` = 1 with code "
+        "0. An input that gives no edge within 32 reference periods of the arm stores code 0 with "
+        "``ovf`` = 0. These times are those of the control's RTL and of its event-level model, "
+        "against which the logic bench checks every ``valid`` of the RTL and of the mapped netlist.",
         "",
         table(["Timing", "Value"], [
+            ["t1 to the store", f"1 reference period (T_R, {number(min(periods))} to "
+                                f"{number(max(periods))} us at 16 nA, {source(kinds, 'convert')})"],
+            ["Store to ``valid``", f"2 to 3 ``clk`` periods ({2 * clock_us:.0f} to {3 * clock_us:.0f} us "
+                                   "at 32.768 kHz)"],
+            ["t1 to ``valid``", f"T_R + 2 to 3 ``clk`` periods ({min(periods) + 2 * clock_us:.0f} to "
+                                f"{max(periods) + 3 * clock_us:.0f} us)"],
             ["``valid`` high", "1 ``clk`` period"],
-            ["t1 to ``valid``", "2 to 3 ``clk`` periods (61 to 92 us at 32.768 kHz)"],
             ["``en`` rise to the arm", "2 ``clk`` periods, then the next reference edge"],
             ["Results while ``en`` is high", "back to back, one a conversion"],
         ]),
+        "",
+        "After power-up the input ramp must charge its capacitor into its window before the first "
+        "input edge, which takes about C V / i_I (about 0.9 ms at 1.5 nA). The control waits at "
+        f"most T_REF = 32 T_R ({number(min(windows))} to {number(max(windows))} us at 16 nA) for "
+        "the parking edge, so the first conversion at low input can end in the timeout and return "
+        "code 0. The convert bench reports such a conversion with ``timeout`` = 1. " + ended,
         "",
         "Power",
         "-----",
         "",
         table(["Part", "Power (uW)", "Source"], [
-            ["Analog blocks and both input currents", number(power[0], 4), EXTRACTED],
+            ["Analog blocks and both input currents", number(power[0], 4), source(kinds, "power")],
             ["Conversion control", number(power[1], 4),
              "OpenSTA on the routed control, activity of a gate-level run at the rates of that run"],
-            ["Total", number(power[2], 4), EXTRACTED],
+            ["Total", number(power[2], 4), source(kinds, "power")],
         ]),
         "",
         "At 1.2 V, typical, with 32 nA into ``iin``, both input currents drawn from ``vdd``.",
@@ -344,6 +507,10 @@ def document():
         "   :width: 70%",
         "",
     ]
+    missing = [f"{figures.name}: {'; '.join(figures.absent())}" for figures in (measured, model, logic)
+               if figures.missing]
+    if missing:
+        raise ResultError("no record of " + "; ".join(missing))
     return "\n".join(sections)
 
 
@@ -357,6 +524,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (OSError, ValueError, KeyError, ResultError) as error:
+    except (OSError, ValueError, KeyError, ResultError, bench_sources.SourceError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         sys.exit(1)

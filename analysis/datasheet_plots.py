@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from analysis.datasheet import CORNERS, RESULTS, ROOT, Figures, ResultError  # noqa: E402
+from analysis.datasheet import CHARACTERIZATION, CORNERS, RESULTS, ROOT, Figures, ResultError  # noqa: E402
 from model import linearity  # noqa: E402
 
 STYLE = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -53,13 +53,14 @@ def transfer_plot(path):
 
 
 def ratio_plot(path):
-    measured = Figures("results/characterization.csv")
+    measured = Figures(CHARACTERIZATION)
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for corner in CORNERS:
         points = measured.points("convert", corner, "ratio_error_lsb")
         inputs = [float(point.split("=")[1]) * 1e9 for point in points]
         errors = [measured.get("convert", corner, "ratio_error_lsb", point) for point in points]
         axis.plot(inputs, errors, "o-", color=STYLE[corner], label=corner)
+    measured.check()
     axis.axhline(0, color="0.6", linewidth=0.8)
     axis.set_xlabel("iin (nA)")
     axis.set_ylabel("32 T_R / T_I - 32 i_I / I_R (LSB)")
