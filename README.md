@@ -38,7 +38,11 @@ extraction with capacitance. The steering cells and the bias stay schematic, wit
 estimated wire loads. The table below comes from one run of `.ci/run` on a clean clone of commit
 47761cf (`signoff run` on signoff/core.toml and signoff/maznanocount.toml, trim code 4), apart
 from the power row and the rows marked model, logic or flow, which come from the runs named under
-it. The circuits have not changed since that run. `signoff run` writes the full table of every row
+it. The comparator has changed since that run (break-before-make threshold select, Schmitt
+decision stage, smaller threshold decoupling). results/characterization.csv still holds the figures
+of the comparator bench of that time, which the datasheet generator no longer reads, so
+doc/datasheet.rst stays as it was generated before until `make characterize` and `make datasheet`
+run again. `signoff run` writes the full table of every row
 and corner to `build/signoff/maznanocount/spec/table.md` and `build/signoff/core/spec/table.md`.
 
 | Figure | tt | ss_cold | ff_hot | Specification |
@@ -134,8 +138,8 @@ results/model_fullscale_check.txt holds the model's ratio errors at 28 and 31 nA
 convert bench under mismatch at `ff_hot` and `ss_cold` (results/mismatch_fullscale.txt, `make
 mismatch-fullscale`, 16 samples).
 
-Neither transistor record exists yet, and the comparator bench does not print tau_i_us and
-tau_r_us yet, so `make comparator-mismatch` stops until it does. Until it has run, the row
+Neither transistor record exists yet. The comparator bench now prints tau_i_us and tau_r_us, and
+`make comparator-mismatch` reads them from each sample's post log. Until it has run, the row
 model_yield fails in `signoff run`, and `make model-yield` stops. results/model_yield.txt is still
 the earlier run with 500 draws and a constant sigma of 0.042 us for each comparator's delay from a
 typical schematic run, at every corner: every draw at `tt` and `ss_cold` and 99 % at `ff_hot` kept
@@ -216,9 +220,10 @@ stays in `signoff/pending` too. The option `xtrtol=7` cut it to 167 to 188 CPU s
 of the 26 convert runs of a `.ci/run` with 'timestep too small', and was taken out (design notes).
 The schematic transient had taken 163 CPU seconds on an idle machine.
 
-`make crossings` (results/crossings.txt, extracted core) runs the convert bench at 16 and 28 nA at
-the three corners and at six crossings of the MOS, passive, supply and temperature ranges
-(analysis/crossings.toml). There ratio_error_lsb lies between -0.315 (`ff` MOS, `wcs` passives,
+`make crossings` (results/crossings.txt) runs the convert bench at 4, 16 and 28 nA at the three
+corners and at six crossings of the MOS, passive, supply and temperature ranges
+(analysis/crossings.toml). The recorded table is from an earlier run at 16 and 28 nA, with the
+comparator bench of that time. There ratio_error_lsb lies between -0.315 (`ff` MOS, `wcs` passives,
 1.32 V, 0 C, 16 nA) and +0.294 (`ss` MOS, `bcs` passives, 1.08 V, 0 C, 16 nA), inside the 0.35 LSB
 budget of the delay residual. `make mismatch28` (results/mismatch28.txt) was run on the schematic
 core before the rhigh bias, and gave 0.169 LSB sigma at 28 nA with every word within 1 LSB.
@@ -253,7 +258,7 @@ Longer runs, recorded rather than run in CI:
 | `make trim` | every trim code at 16 nA, typical, and writes benches/trim_code.inc |
 | `make overrange` | convert at 0, 100 nA and 1 uA, typical, into results/overrange.txt |
 | `make mismatch28` | convert at 28 nA, typical, 16 mismatch samples, into results/mismatch28.txt |
-| `make crossings` | convert at 16 and 28 nA on the extracted core, and the tripgen, steer and comparator benches, at the three corners and the six crossings of analysis/crossings.toml, into results/crossings.txt |
+| `make crossings` | convert at 4, 16 and 28 nA, and the tripgen, steer and comparator benches, at the three corners and the six crossings of analysis/crossings.toml, into results/crossings.txt, whose first line names the benches that ran on the extracted core |
 | `make layout-png` | draws the core and renders doc/core_layout.png |
 | `make characterize` | convert from 1 to 31 nA, startup, window, tripgen, steer, comparator and power at the three corners, into results/characterization.csv |
 | `make model-results` | the model bench at each corner and the logic and flow benches, into results/model_figures.csv, results/logic_figures.csv, results/model_params_*.json and results/model_sweep_*.csv |
@@ -277,8 +282,8 @@ with it, and a command bench runs its own decks through `$SIGNOFF_HEADER` and `$
 | `startup` | benches/startup.sp, post `python3 -m analysis.startup_figures` | two runs from a supply ramp with both ramps starting at `vss` and at `vdd`, the later of the two loops to oscillate steadily in the worse run | startup, startup_internal_reference |
 | `window` | benches/window.sp, post `python3 -m analysis.window_figures` | both loops free-running with the input stepped from 4 to 28 nA, and the change of the reference period | window_t_r |
 | `tripgen` | benches/tripgen.sp | the trip-point generator fed by both steering cells: thresholds, V_H, compensation error from 1 to 31 nA and over range, headroom of `diff` | comp_linearity, comp_over_range, window_vs_input |
-| `comparator` | benches/comparator.sp | the reference loop's comparator with its real thresholds and loads: delays, period, supply current, static window and offset, threshold charge and select-switch leakage | none |
-| `steer` | benches/steer.sp | one steering cell with the bias: gains, pin voltage, compliance, leakage, supply currents and switching kicks | none |
+| `comparator` | benches/comparator.sp, post `python3 -m analysis.comparator_figures` | both comparators of the extracted core in their loops at 28 nA, then a 1 nA ramp through each threshold of the input comparator: delays from the overshoot, periods, threshold steps at the other comparator's decision and at its own, net charge a period on each threshold, overlap of the select pairs, and the trip points and edge counts of the slow crossings | none |
+| `steer` | benches/steer.sp | one steering cell with the bias: gains, pin voltage, compliance, leakage, supply currents, switching kicks, and the input current at which the pin comes within 0.1 V of the supply (`pin_limit_ua`) | none |
 | `model` | `python3 -m model.bench` | block runs on the extracted core at the corner, the behavioural model's sweep of 0 to 32 nA in 0.1 nA steps, and its input period at 16 nA against both loops on transistors | dnl, missing_codes, model_period, inl (stretch) |
 | `logic` | `python3 -m analysis.logic_bench`, no corners | rtl/ctrl.sv and its mapped netlist in Icarus against the words of the event-level model, and the reset test | logic_bench, logic_reset |
 | `flow` | `python3 -m analysis.flow_figures`, no corners | the control through the stock OpenROAD flow, its routing violations and its slack in OpenSTA at the slow and fast Liberty | flow_routing, flow_setup, flow_hold |
