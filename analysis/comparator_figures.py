@@ -103,19 +103,15 @@ def threshold_steps(table, vdd):
     return largest, own, charges
 
 
-def overlap(table, loop, vdd, after=SETTLE):
-    """Longest time after a settling time in which a switch of each select pair has its gate on,
-    in seconds."""
+def overlap(table, loop, vdd):
+    """Longest time in which a switch of each select pair has its gate on, in seconds."""
     level = vdd / 2
-    keep = table["time"] >= after
-    time = table["time"][keep]
-    if len(time) < 2:
-        raise WaveformError(f"no select gates of loop {loop} after {after * 1e6:g} us")
+    time = table["time"]
 
     # each gate's margin past mid-supply, positive while its switch conducts, so that the
     # overlap is timed by interpolated crossings and not by the simulator's time steps
-    upper = np.maximum(table[f"enable_hi_{loop}"][keep] - level, level - table[f"hi_off_{loop}"][keep])
-    lower = np.maximum(table[f"cmp_{loop}"][keep] - level, level - table[f"lo_off_{loop}"][keep])
+    upper = np.maximum(table[f"enable_hi_{loop}"] - level, level - table[f"hi_off_{loop}"])
+    lower = np.maximum(table[f"cmp_{loop}"] - level, level - table[f"lo_off_{loop}"])
     both = np.minimum(upper, lower)
 
     starts = list(crossings(time, both, 0.0, rising=True))

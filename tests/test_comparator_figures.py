@@ -247,11 +247,11 @@ def test_longest_overlap_of_either_loop():
     assert figures(late={"i": 25e-9, "r": 40e-9})["overlap_ns"] == pytest.approx(40.0, abs=0.1)
 
 
-def test_overlap_while_settling_is_left_out():
+def test_overlap_at_the_start_counts():
     data = loops_table()
-    data["lo_off_i"] = np.where(data["time"] < 2e-6, 0.0, data["lo_off_i"])
+    data["lo_off_i"] = np.where(data["time"] < 1e-9, 0.0, data["lo_off_i"])
     lines = comparator_figures.figures(data, crossing_table(False, 1, 3e-3), crossing_table(True, 1, 0.0), VDD)
-    assert lines["overlap_ns"] == 0.0
+    assert lines["overlap_ns"] > 0
 
 
 # slow crossings
