@@ -8,6 +8,7 @@ import re
 import sys
 
 from analysis import bench_sources
+from model import blocks
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RESULTS = os.path.join(ROOT, "results")
@@ -128,7 +129,7 @@ def source(kinds, bench, target=CHARACTERIZE):
     return f"{kind}, {bench} bench, {target}"
 
 
-def characteristics(measured, model, kinds):
+def characteristics(measured, model, kinds, trim):
     point = {iin: f"iin={iin:g}" for iin in (4e-9, 16e-9, 28e-9)}
     codes = {corner: [measured.get("convert", corner, "error_lsb", point[iin]) for iin in point]
              for corner in CORNERS}
@@ -155,11 +156,12 @@ def characteristics(measured, model, kinds):
     comparator = source(kinds, "comparator")
     rows = [
         ["Resolution", "", "", "5 bits and ``ovf``", "", "", "design"],
-        ["Code error, code - floor(32 i_I / I_R)", "4, 16 and 28 nA, trim 4", *signed(codes), "LSB",
+        ["Code error, code - floor(32 i_I / I_R)", f"4, 16 and 28 nA, trim {trim}", *signed(codes), "LSB",
          convert],
-        ["Ratio error, 32 T_R / T_I - 32 i_I / I_R", "4, 16 and 28 nA, trim 4", *signed(ratios), "LSB",
+        ["Ratio error, 32 T_R / T_I - 32 i_I / I_R", f"4, 16 and 28 nA, trim {trim}", *signed(ratios), "LSB",
          convert],
-        ["Ratio error, 32 T_R / T_I - 32 i_I / I_R", "4 to 31 nA, trim 4", *signed(ratio), "LSB", convert],
+        ["Ratio error, 32 T_R / T_I - 32 i_I / I_R", f"4 to 31 nA, trim {trim}", *signed(ratio), "LSB",
+         convert],
         ["Reference period T_R", "16 nA", *spread(measured.over("convert", "t_r_us", point[16e-9])),
          "us", convert],
         ["Guaranteed rate, 1 / (2 T_REF + 2 T_R)", "1 to 31 nA", *spread(rates), "S/s", convert],
@@ -253,12 +255,12 @@ def timeouts(measured):
 
 def trim_table(params):
     from model import converter
-    blocks = converter.Blocks(params)
+    model = converter.Blocks(params)
     rows = []
     for code in range(8):
-        error = converter.ratio_error(blocks, 16e-9, trim=code)
+        error = converter.ratio_error(model, 16e-9, trim=code)
         rows.append([str(code), f"{110 * (1 + code)}", f"{error:+.3f}",
-                     "chosen" if code == blocks.trim else ""])
+                     "chosen" if code == model.trim else ""])
     return table(["trim[2:0]", "R_c (kohm, nominal)", "ratio error at 16 nA (LSB)", ""], rows)
 
 
@@ -282,8 +284,18 @@ def document(folder=RESULTS):
     logic = Figures(LOGIC, folder)
     kinds = bench_sources.sources(["convert", "startup", "window", "power", "tripgen", "steer",
                                    "comparator"])
-    with open(os.path.join(folder, "model_params_tt.json")) as file:
-        params_tt = json.load(file)
+    params = {}
+    for corner in CORNERS:
+        with open(os.path.join(folder, f"model_params_{corner}.json")) as file:
+            params[corner] = json.load(file)
+    params_tt = params["tt"]
+
+    # the model's records must be of the trim code that the converter runs with
+    trim = blocks.trim_code()
+    for corner in CORNERS:
+        if params[corner].get("trim") != trim:
+            raise ResultError(f"results/model_params_{corner}.json holds trim {params[corner].get('trim')}, "
+                              f"and benches/trim_code.inc sets {trim}")
     width, height = layout_size(measured)
     power = [measured.get("power", "tt", name, "iin=3.2e-08")
              for name in ("analog_uw", "logic_uw", "total_uw")]
@@ -371,10 +383,10 @@ def document(folder=RESULTS):
         "Electrical characteristics",
         "--------------------------",
         "",
-        "Min and max are taken over the three corners and typical is ``tt``, with trim code 4 at "
+        f"Min and max are taken over the three corners and typical is ``tt``, with trim code {trim} at "
         "every corner. Where a row spans several inputs, typical gives the range at ``tt``.",
         "",
-        characteristics(measured, model, kinds),
+        characteristics(measured, model, kinds, trim),
         "",
         "Every test point of the code error sits on a code edge, so an analog count a few "
         "hundredths below n reads n - 1 and gives a code error of -1. The ratio error, taken "
@@ -524,6 +536,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (OSError, ValueError, KeyError, ResultError, bench_sources.SourceError) as error:
+    except (OSError, ValueError, KeyError, ResultError, bench_sources.SourceError,
+            blocks.FigureError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         sys.exit(1)

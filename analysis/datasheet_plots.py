@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from analysis.datasheet import CHARACTERIZATION, CORNERS, RESULTS, ROOT, Figures, ResultError  # noqa: E402
-from model import linearity  # noqa: E402
+from model import blocks, linearity  # noqa: E402
 
 STYLE = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
@@ -47,7 +47,7 @@ def transfer_plot(path):
     axes[0, 0].set_ylabel("code (32 = ovf)")
     axes[1, 0].set_ylabel("LSB")
     axes[1, 0].legend(fontsize=7, loc="lower left")
-    figure.suptitle("model, 0 to 32 nA in 0.1 nA steps, trim 4", fontsize=10)
+    figure.suptitle(f"model, 0 to 32 nA in 0.1 nA steps, trim {blocks.trim_code()}", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -64,7 +64,7 @@ def ratio_plot(path):
     axis.axhline(0, color="0.6", linewidth=0.8)
     axis.set_xlabel("iin (nA)")
     axis.set_ylabel("32 T_R / T_I - 32 i_I / I_R (LSB)")
-    axis.set_title("ratio error, extracted core, trim 4", fontsize=10)
+    axis.set_title(f"ratio error, extracted core, trim {blocks.trim_code()}", fontsize=10)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -79,6 +79,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (OSError, ValueError, KeyError, ResultError, linearity.SweepError) as error:
+    except (OSError, ValueError, KeyError, ResultError, linearity.SweepError, blocks.FigureError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         sys.exit(1)
