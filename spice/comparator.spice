@@ -15,10 +15,10 @@ xcross_ramp drain_ramp drain_threshold vss vss sg13_lv_nmos w=0.6u l=8u ng=1 as=
 xcross_threshold drain_threshold drain_ramp vss vss sg13_lv_nmos w=0.6u l=8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ half the load, gain without a latch at 3 sigma
 
 * push-pull stage
-xpull_down stage drain_ramp vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.6 um2 for the delay spread, still a small gate on the first-stage node
-xfold mirror drain_threshold vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xpull_down
-xmirror mirror mirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 um2 for the delay spread, the mirror pole stays well above the loop
-xpull_up stage mirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of xmirror
+xpull_down stage drain_ramp vss vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the load current, stage slews rail to rail and its slew set most of the delay
+xfold mirror drain_threshold vss vss sg13_lv_nmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ same as xpull_down
+xmirror mirror mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the doubled fold current, the mirror pole stays well above the loop
+xpull_up stage mirror vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of xmirror
 
 * decision
 xstarve_n inverted stage vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small gate on stage
