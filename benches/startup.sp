@@ -27,10 +27,6 @@ xdut vdd 0 iin iref trim2 trim1 trim0 park_i cmp_i cmp_r maznanocount
 * a tighter current tolerance than the other benches, because the settling from the rails at ff_hot
 * otherwise stops with 'timestep too small' at iin or park_i
 .option abstol=1e-14
-* each run ends 0.7 ms after the supply ramp, which holds four steady input periods at 28 nA at
-* ss_cold after the slowest start measured
-.tran 10n 0.7m 0 200n
-
 .control
 set num_threads=1
 * the on-chip reference is not in this converter yet, so a start on it cannot be shown
@@ -38,14 +34,34 @@ if ref_int_flag > 0.5
   echo error: ref_int = 1 asks for the on-chip reference, which this converter does not contain
   quit 1
 end
-save cmp_i cmp_r
+save vdd cmp_i cmp_r
 set wr_singlescale
 set wr_vecnames
-run
-wrdata startup_low.dat cmp_i cmp_r
-alterparam rail=1
-reset
-run
-wrdata startup_high.dat cmp_i cmp_r
+
+* each run ends at 0.7 ms, which holds four steady input periods at 28 nA at ss_cold after the
+* slowest start measured. a run whose loops have not given four rising edges each after 400 us is
+* taken again to 1.1 ms, so that a loop that never settles reads as a start beyond 1 ms
+let rail_run = 0
+while rail_run < 2
+  if rail_run > 0.5
+    alterparam rail=1
+    reset
+  end
+  tran 10n 0.7m 0 200n
+  let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
+  let edge_i = -1
+  let edge_r = -1
+  meas tran edge_i when v(cmp_i)=half rise=4 from=400u
+  meas tran edge_r when v(cmp_r)=half rise=4 from=400u
+  if edge_i < 0 or edge_r < 0
+    tran 10n 1.1m 0 200n
+  end
+  if rail_run < 0.5
+    wrdata startup_low.dat cmp_i cmp_r
+  else
+    wrdata startup_high.dat cmp_i cmp_r
+  end
+  let rail_run = rail_run + 1
+end
 .endc
 .end

@@ -50,17 +50,32 @@ def test_later_loop_of_the_worse_run_swapped(tmp_path, monkeypatch, capsys):
     assert lines["start_us"] == pytest.approx(320, abs=1e-3)
 
 
-def test_loop_that_never_settles_fails(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path / "startup_low.dat", 200e-6, 220e-6)
-    edges = [20e-6 * 1.08 ** k for k in range(1, 40) if 20e-6 * 1.08 ** k < STOP - 10e-6]
+def write_unsettled(path, stop):
+    edges = [20e-6 * 1.08 ** k for k in range(1, 60) if 20e-6 * 1.08 ** k < stop - 10e-6]
     signals = {"cmp_i": synthetic.pulses(edges, 2e-6),
-               "cmp_r": synthetic.pulses(settling_edges(150e-6), PERIOD / 2)}
-    synthetic.write(tmp_path / "startup_high.dat", synthetic.table(signals, STOP))
+               "cmp_r": synthetic.pulses(settling_edges(150e-6, stop=stop), PERIOD / 2)}
+    synthetic.write(path, synthetic.table(signals, stop))
+
+
+def test_loop_unsettled_in_a_short_run_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path / "startup_low.dat", 200e-6, 220e-6)
+    write_unsettled(tmp_path / "startup_high.dat", STOP)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(synthetic.VDD))
     assert startup_figures.main() == 1
     printed = capsys.readouterr()
     assert "start_us" not in printed.out
+    assert "not steady" in printed.err
+
+
+def test_loop_unsettled_in_the_full_run_reads_as_its_length(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path / "startup_low.dat", 200e-6, 220e-6)
+    write_unsettled(tmp_path / "startup_high.dat", 1.1e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(synthetic.VDD))
+    assert startup_figures.main() == 0
+    printed = capsys.readouterr()
+    assert "start_us = 1100" in printed.out
     assert "not steady" in printed.err
 
 
