@@ -195,3 +195,93 @@ not cover, and its netlists were read against the specification.
      - ``core`` is the listed leaf cell with its layout, ``comparator`` and ``tripgen`` left the cell
        list, and no deck includes the core's schematic.
      - The note of every converter row that names the cells simulated from their schematic.
+
+Review of the drawn and signed-off converter
+--------------------------------------------
+
+The drawn converter was read against its netlists, benches and recorded results, its comparator
+bench was run again, and the logic bench was run on edited copies of the control. A crossing of
+the ranges that no bench had run was added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The select switch to the upper threshold was gated from the current-starved node
+       ``inverted`` and the switch to ``vth_lo`` from ``out``, so both conducted at every lower
+       turning point and joined the two thresholds: 12 fC out of the upper threshold and 0.77 nA
+       on average at ``ff_hot``, which near full scale cancels much of the compensation through
+       R_c, and which the 37.6 pF of decoupling had been sized against.
+     - high
+     - Every select gate comes from a driven, full-swing node through two cross-coupled NAND gates,
+       so each side closes only once both switches of the other side are open. The decoupling is
+       5.4 pF on each upper threshold and 10.8 pF on ``vth_lo``, the core was drawn again and the
+       trim searched again on it.
+     - Rows ``comparator_select_overlap``, ``comparator_charge`` and ``comparator_threshold_step``
+       (comparator bench on the extracted core, every corner). ``make crossings`` runs the
+       comparator bench at every crossing. Every convert row.
+   * - 16
+     - The random error near full scale at fast corners was run on transistors only once, on the
+       schematic core, while the model's yield gave 99 % at ``ff_hot``.
+     - high
+     - The model takes the comparators' delay sigma at each corner from the comparator bench
+       under mismatch on the extracted core (``make comparator-mismatch``), and a recorded run of
+       the convert bench with 16 mismatch samples at 28 and 31 nA at ``ff_hot`` and ``ss_cold``
+       (``make mismatch-fullscale``) holds the model to the transistors.
+     - Row ``model_yield`` at ``ff_hot``. results/comparator_mismatch.csv and
+       results/mismatch_fullscale.txt.
+   * - 17
+     - The comparator and tripgen benches ran the schematics, which lost their wire loads when the
+       core was drawn, so they described a comparator about twice as fast as the drawn one.
+     - medium
+     - Both benches instantiate the extracted core, fed by the two steering cells and the bias.
+     - The comparator bench's ``tau_i_us`` and ``tau_r_us`` against the model's block runs at the
+       same corner. The crossings table names the benches that ran on the extracted core.
+   * - 18
+     - The model's rows saw only one direction of compensation error: a PMOS copy at half width
+       gave +0.8 LSB at 16 nA and passed every row, and the DNL of the planted fault came from a
+       placeholder edge beyond the sweep.
+     - high
+     - DNL only between code edges found in the sweep, the full-scale error printed apart, and row
+       ``model_ratio_error`` on the largest ratio error over the sweep.
+     - The planted faults tests/faults/steer_pcopy_wide.patch (row ``missing_codes``) and
+       tests/faults/steer_pcopy_narrow.patch (row ``model_ratio_error``), each at every corner.
+   * - 19
+     - A control with a plain binary input counter passed the logic bench on the RTL and the
+       mapped netlist.
+     - medium
+     - The logic bench checks that exactly one bit of the input counter changes on each ``cmp_i``
+       edge, on the RTL and on the mapped netlist, and sweeps the last input edge's lead over the
+       counter's clock-to-output spread at gate level.
+     - The planted fault tests/faults/ctrl_binary_counter.patch (row ``logic_bench``).
+   * - 20
+     - The datasheet gave a latency, a pin voltage and an over-range current that the records did
+       not support, two recorded results predated the present design, and three tests failed on a
+       fresh clone.
+     - medium
+     - Each datasheet figure names its run and its source, the first conversion at low input is
+       reported as a timeout, and the tests need no build products.
+     - The datasheet generator's inputs from ``make characterize``. pytest on a fresh clone.
+   * - 24
+     - CI took 147 of its 150 CPU minutes before the new blocks, and the startup deck's two 1.1 ms
+       runs were its longest jobs.
+     - medium
+     - The startup runs end at 0.7 ms unless their loops have not settled, and the convert deck
+       runs at ``xtrtol=3``.
+     - The CPU time of ``.ci/run`` on a clean clone, recorded in the README.
+   * - 26
+     - At ``ss`` MOS, 1.08 V, 70 C with ``bcs`` passives, at 4 nA, the input comparator chattered
+       at its lower threshold (60 edges in 61 us), because the half-resolved output left every
+       select switch nearly off.
+     - high
+     - The select closes fully from driven nodes, the steering reverses only with the select, and a
+       Schmitt trigger holds the decision through the kicks of the changeover.
+     - Row ``comparator_one_edge`` (a 1 nA ramp through each threshold, every corner). ``make
+       crossings`` runs the comparator bench and the convert bench at 4, 16 and 28 nA at every
+       crossing.
