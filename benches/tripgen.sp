@@ -1,38 +1,30 @@
-tripgen compensation against input current, fed by both steering cells
-.param iref=32n
+tripgen compensation against input current in the extracted core, fed by both steering cells
+.param iin=0
 .include $ROOT/benches/trim_code.inc
-.include $ROOT/spice/tripgen.spice
+.include $ROOT/benches/model/fixture.inc
 
-vdd vdd 0 {vdd}
-vt2 t2 0 {vdd*floor(trim/4)}
-vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-vt0 t0 0 {vdd*(trim-2*floor(trim/2))}
-rt2 t2 trim2 1k
-rt1 t1 trim1 1k
-rt0 t0 trim0 1k
+* both ramps held halfway between vth_lo and vth_hi_r, inside both windows
+bramp_i ramp_i 0 v=0.5*(v(xcore.vth_lo)+v(vth_hi_r))
+bramp_r ramp_r 0 v=0.5*(v(xcore.vth_lo)+v(vth_hi_r))
+vlink_i out_i ramp_i 0
+vlink_r out_r ramp_r 0
 
-* input and reference currents
-ii vdd iin 0
-rii iin 0 10g
-cii iin 0 2p
-ir vdd iref {iref}
-rir iref 0 10g
-cir iref 0 2p
+* both comparator outputs held high, which puts each select on vth_lo and sets both cells sinking.
+* held low, the upper select would follow the comparator's own state, and inside the window either
+* state is stable
+vcmp_i cmp_i 0 {vdd}
+vcmp_r cmp_r 0 {vdd}
+vdir_i cmp_i dir_i 0
+vdir_r cmp_r dir_r 0
+vpark_i park_i 0 0
+vpark_r park_r 0 0
 
-* both cells dumping, ramps held mid-window
-vramp ramp 0 0.37
-vdir dir 0 0
-vpark park 0 0
-xsi vdd 0 iin ramp dir park spare diff steer
-xsr vdd 0 iref ramp dir 0 diff irefc steer
-xdum spare spare 0 0 sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* bias with the comparator bias diodes as loads
-xbias vdd 0 irefc vth_hi_r icmp_i icmp_r bias
-xli icmp_i icmp_i vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlr icmp_r icmp_r vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-xtg vdd 0 vth_lo vth_hi_r vth_hi_i diff trim2 trim1 trim0 tripgen
+* the operating point can land in the bias tree's zero-current state, so the upper threshold is guided
+* to a conducting state. at 1 pA the default sparse solver left some corners and trim codes to
+* ngspice's transient fallback, which gave a false zero-input point or the zero-current state. klu
+* with stricter pivoting avoided it at every corner and trim code tried
+.nodeset v(vth_hi_r)=0.45
+.option klu pivrel=1e-2
 
 .control
 set num_threads=1
@@ -41,7 +33,8 @@ set num_threads=1
 * nodes float and the operating point lands on a false solution with v_h 16 % low at tt, while a
 * transient from power-up at zero input agrees with the 1 pA point
 dc ii 100.001n 0.001n -1n
-let vc = v(vth_hi_i) - v(vth_hi_r)
+let vth_lo = v(xcore.vth_lo)
+let vc = v(xcore.vth_hi_i) - v(vth_hi_r)
 let full = vc[100]
 let ideal = full*(1 - (100 - vector(101))/32)
 let err = 100*(vc - ideal)/full
@@ -50,21 +43,29 @@ let comp_error_pct = vecmax(abs(err[69,99]))
 let comp_over_mv = 1000*vecmin(vc[0,60])
 
 * r_h carries i_h alone, so the reference window holds at every input
-let vh = v(vth_hi_r) - v(vth_lo)
+let vh = v(vth_hi_r) - vth_lo
 let vh_shift_pct = 100*vecmax(abs(vh - vh[68]))/vh[68]
-let vth_lo_v = v(vth_lo)[68]
+let vth_lo_v = vth_lo[68]
 let v_h_mv = 1000*vh[68]
 print vth_lo_v v_h_mv comp_full_mv comp_error_pct comp_over_mv vh_shift_pct
 set full = $&full
+
+* in the zero-current state the thresholds sit below 0.1 V, which voids the run
+if vecmin(vth_lo) < 0.15
+  echo error: the first sweep found the bias tree in its zero-current state
+end
 
 * headroom of the input cell's nmos copy near full scale
 dc ii 31.9n 1n -0.1n
 let headroom = v(diff) - v(xsi.wncopy)
 let diff_headroom_mv = 1000*vecmin(headroom)
-let vc = v(vth_hi_i) - v(vth_hi_r)
+let vc = v(xcore.vth_hi_i) - v(vth_hi_r)
 let ideal = $full*(1 - (31.9 - 0.1*vector(310))/32)
 let err_fine = 100*(vc - ideal)/$full
 let comp_error_fine_pct = vecmax(abs(err_fine))
 print diff_headroom_mv comp_error_fine_pct
+if vecmin(v(xcore.vth_lo)) < 0.15
+  echo error: the second sweep found the bias tree in its zero-current state
+end
 .endc
 .end

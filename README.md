@@ -276,7 +276,7 @@ with it, and a command bench runs its own decks through `$SIGNOFF_HEADER` and `$
 | `power` | `python3 -m analysis.power_bench` | the converter at 32 nA: analog power from the supply over the window, and the control's power from OpenSTA on the routed netlist with the activity of a gate-level run at the comparator rates of that window | power |
 | `startup` | benches/startup.sp, post `python3 -m analysis.startup_figures` | two runs from a supply ramp with both ramps starting at `vss` and at `vdd`, the later of the two loops to oscillate steadily in the worse run | startup, startup_internal_reference |
 | `window` | benches/window.sp, post `python3 -m analysis.window_figures` | both loops free-running with the input stepped from 4 to 28 nA, and the change of the reference period | window_t_r |
-| `tripgen` | benches/tripgen.sp | the trip-point generator fed by both steering cells: thresholds, V_H, compensation error from 1 to 31 nA and over range, headroom of `diff` | comp_linearity, comp_over_range, window_vs_input |
+| `tripgen` | benches/tripgen.sp | the trip-point generator in the extracted core, fed by both steering cells and the bias, with both ramps held mid-window and both comparator outputs high: thresholds, V_H, compensation error from 1 to 31 nA and over range, headroom of `diff` | comp_linearity, comp_over_range, window_vs_input |
 | `comparator` | benches/comparator.sp | the reference loop's comparator with its real thresholds and loads: delays, period, supply current, static window and offset, threshold charge and select-switch leakage | none |
 | `steer` | benches/steer.sp | one steering cell with the bias: gains, pin voltage, compliance, leakage, supply currents and switching kicks | none |
 | `model` | `python3 -m model.bench` | block runs on the extracted core at the corner, the behavioural model's sweep of 0 to 32 nA in 0.1 nA steps, and its input period at 16 nA against both loops on transistors | dnl, missing_codes, model_period, inl (stretch) |
