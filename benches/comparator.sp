@@ -19,9 +19,6 @@ xcw_cmp_r cmp_r 0 cparasitic c=20f
 * the input ramp starts at {start} with the input comparator in {state}. the first run starts both
 * ramps inside the window, the crossing runs start the input ramp 2 mV short of a threshold
 .ic v(ramp_i)={start} v(ramp_r)=0.4 v(cmp_i)={state*vdd} v(xcore.xci.decision)={state*vdd}
-* the operating point of the whole bench can land in the bias tree's zero-current state, as it did at
-* ss_cold with the input at 1 nA, so the upper threshold is guided to a conducting state
-.nodeset v(vth_hi_r)=0.45
 
 .control
 set num_threads=1

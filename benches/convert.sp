@@ -38,10 +38,6 @@ about [park_d valid_d ovf_d code4_d code3_d code2_d code1_d code0_d] [park_i val
 * clock-to-output of a small sg13g2 flip-flop
 .model ctrl d_cosim(simulation="$ROOT/build/cosim/ctrl_wrap.so" delay=0.3n)
 
-* ngspice lowers trtol to 1 in any deck with XSPICE devices, which packs most time points into the
-* comparator edges. 3 cut a transient at typical from 406 to 322 cpu seconds and moved the ratio
-* error by 0.002 lsb, where 7 had stopped runs with 'timestep too small'
-.option xtrtol=3
 .tran 10n 8m 0 200n
 
 .control

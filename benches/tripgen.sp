@@ -19,11 +19,9 @@ vdir_r cmp_r dir_r 0
 vpark_i park_i 0 0
 vpark_r park_r 0 0
 
-* the operating point can land in the bias tree's zero-current state, so the upper threshold is guided
-* to a conducting state. at 1 pA the default sparse solver left some corners and trim codes to
-* ngspice's transient fallback, which gave a false zero-input point or the zero-current state. klu
-* with stricter pivoting avoided it at every corner and trim code tried
-.nodeset v(vth_hi_r)=0.45
+* at 1 pA the default sparse solver left some corners and trim codes to ngspice's transient
+* fallback, which gave a false zero-input point or the zero-current state. klu with stricter
+* pivoting avoided it at every corner and trim code tried
 .option klu pivrel=1e-2
 
 .control

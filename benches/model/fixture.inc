@@ -37,3 +37,7 @@ xcw_diff diff 0 cparasitic c=20f
 xcw_irefc irefc 0 cparasitic c=20f
 xcw_hr vth_hi_r 0 cparasitic c=20f
 xcw_park park_i 0 cparasitic c=10f
+
+* an operating point of the whole bench can land in the bias tree's zero-current state, as it did at
+* ss_cold, so the upper threshold is guided to a conducting state
+.nodeset v(vth_hi_r)=0.45

@@ -24,6 +24,10 @@ xdut vdd 0 iin iref trim2 trim1 trim0 park_i cmp_i cmp_r maznanocount
 * both ramps just below their upper thresholds and rising, with the thresholds at their operating
 * point, so the settling after power-up is not simulated. the first inverter of each comparator
 * is set with its output, or the operating point can turn both pmos select switches on
+* an operating point of the whole converter can land in the bias tree's zero-current state, as it
+* did at ss_cold, so the upper threshold is guided to a conducting state
+.nodeset v(xdut.vth_hi_r)=0.45
+
 .ic v(xdut.ramp_i)={start_i} v(xdut.ramp_r)={start_r} v(cmp_i)=0 v(cmp_r)=0
 + v(xdut.xcore.xci_inverted)={vdd} v(xdut.xcore.xcr_inverted)={vdd}
 

@@ -21,6 +21,10 @@ cir iref 0 2p
 
 xdut vdd 0 iin iref trim2 trim1 trim0 park_i cmp_i cmp_r maznanocount
 
+* an operating point of the whole converter can land in the bias tree's zero-current state, as it
+* did at ss_cold, so the upper threshold is guided to a conducting state
+.nodeset v(xdut.vth_hi_r)=0.45
+
 * ramps held below the window on their inner nets
 vhold_i xdut.ramp_i 0 0.2
 vhold_r xdut.ramp_r 0 0.2

@@ -17,6 +17,9 @@ vramp_r ramp_r 0 0.1
 * an upper edge. with the select switches free the node floats mid-transition, the comparator
 * has microvolts of hysteresis, and the operating point at its trip point is not unique
 vforce_select xcore.xci_select 0 {threshold}
+* the schmitt decision held low as well, because a dc sweep through its flip and the select latch
+* behind it fell back to a transient operating point at ss_cold
+vforce_decision xcore.xci_decision 0 0
 
 * the sweeps need more than the default iterations at ss_cold, and without them ngspice falls back
 * to a transient operating point that is not settled
@@ -27,11 +30,11 @@ vforce_select xcore.xci_select 0 {threshold}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save cmp_i xcore.xci_stage
+save cmp_i xcore.xci_stage xcore.xci_inverted
 
-* trip point
+* trip point, where the current-limited inverter ahead of the schmitt decision crosses mid-supply
 dc vramp_i $&sweep_low $&sweep_high 0.1m
-meas dc trip when v(cmp_i)=$&half rise=1
+meas dc trip when v(xcore.xci_inverted)=$&half fall=1
 echo trip_v = $&trip
 
 * 5 mV below the trip point the push-pull stage rests at its rail, and the first stage is linear
