@@ -357,6 +357,24 @@ Converter transient CPU time
   250 us this grows to 0.16 LSB. The stop at ``valid`` adds about ten points and the ``valid`` pulse
   1.7 % of the run, so the stop sequence was left as it is too.
 
+  With the break-before-make select and the Schmitt decision the same run took 406 CPU seconds
+  beside 266 s for the signed-off design's core in the same load (both timed with /usr/bin/time on
+  ``signoff sim -j 1`` while other runs shared the machine). It has 24 % more time points (94600
+  against 76100) and 40 more MOS devices, and each comparator edge now passes through the Schmitt
+  trigger, both NAND gates and up to five inverters.
+  ``xtrtol=3`` cut it to 322 s and moved the ratio error by 0.002 LSB, and ``xtrtol=7`` to 279 s
+  (0.007 LSB), but at 3 the crossings run stopped all three convert runs at 4 nA at the slow MOS
+  corners (``ss_cold``, ``ss_bcs_cold``, ``ss_cold_high``) with 'timestep too small' 23 us after
+  the supply ramp began, so the deck keeps ngspice's default.
+
+Start-up runs shortened
+  The start-up deck ran twice to 1.1 ms, the longest jobs of CI. The loops now oscillate steadily by
+  170 to 232 us at the three corners (startup bench, extracted core), so each run ends at 0.7 ms,
+  which holds four input periods at 28 nA at ``ss_cold`` after that. A run whose loops have not
+  given four rising edges each after 400 us is taken again to 1.1 ms in the same deck, so a loop
+  that never settles still reads as a start beyond 1 ms. The planted steering fault, which stops
+  the ramps from charging, reads 1100 us at typical that way.
+
 Behavioural model
 -----------------
 
@@ -384,3 +402,15 @@ Planted compensation fault that stopped the model bench
   ``.ci/run`` the model bench's steering block run under that fault found no settled operating point
   at ``ss_cold`` and stopped, so the row was not measured there and the fault did not count as
   caught. At 1.5 times the width every corner runs, and the model returns one missing code at each.
+
+Model block runs at ss_cold after the Schmitt decision
+  With the Schmitt decision and the select latch in the core, the model's block runs at ``ss_cold``
+  fell back to a transient operating point three times: the steering sweep and the loops' start
+  found the bias tree at zero current (thresholds near 0.03 V), and the noise deck's dc sweep
+  stopped where the Schmitt trigger flips. Every deck that holds the whole bias tree now guides
+  ``vth_hi_r`` to 0.45 V with a ``.nodeset``, the noise deck holds the decision low as it already
+  held the select node and takes the trip point where the current-limited inverter crosses
+  mid-supply, and the free-running loops start from the thresholds of the block runs at 16 nA
+  instead of an operating point of the whole converter. A 1 nA crossing at ``ss_cold`` stopped with
+  'timestep too small' at a 116 ns step and ran at 50 and 70 ns, so slow crossings take at most a
+  50 ns step.

@@ -28,7 +28,7 @@ First review
        corner). Over-range runs at typical, ``make overrange`` (results/overrange.txt, schematic):
        100 nA and 1 uA return ``ovf``, zero input returns code 0 through the timeout. The planted
        fault tests/faults/steer_pcopy_wide.patch (1.5 I_R - i_I into R_c) fails row
-       ``missing_codes`` of the model.
+       ``comp_linearity`` at every corner.
    * - 2
      - Each turning point costs 2 tau, so a period gains 4 tau and the condition is R_c C = 2 tau. The
        rate margin ignored 4 tau and a late release.
@@ -250,8 +250,9 @@ the ranges that no bench had run was added.
      - high
      - DNL only between code edges found in the sweep, the full-scale error printed apart, and row
        ``model_ratio_error`` on the largest ratio error over the sweep.
-     - The planted faults tests/faults/steer_pcopy_wide.patch (row ``missing_codes``) and
-       tests/faults/steer_pcopy_narrow.patch (row ``model_ratio_error``), each at every corner.
+     - The planted faults tests/faults/steer_pcopy_narrow.patch (row ``model_ratio_error``) and
+       tests/faults/steer_pcopy_wide.patch (row ``comp_linearity``, and in the model
+       ``missing_codes``), each at every corner.
    * - 19
      - A control with a plain binary input counter passed the logic bench on the RTL and the
        mapped netlist.

@@ -3,6 +3,8 @@ import json
 import os
 import sys
 
+import numpy as np
+
 from model import blocks as block_runs
 from model import converter, linearity, mismatch, mismatch_records, sweep, transistor_period
 
@@ -21,6 +23,13 @@ def write_sweep(path, inputs, codes, ovf, counts, errors):
             writer.writerow([f"{row[0]:.4e}", int(row[1]), int(row[2]), f"{row[3]:.6f}", int(row[4])])
 
 
+def start_levels(params, current):
+    """The three thresholds of the block runs at one input current."""
+    thresholds = params["thresholds"]
+    return {name: float(np.interp(current, thresholds["iin_a"], thresholds[name]))
+            for name in ("vth_lo_v", "vth_hi_r_v", "vth_hi_i_v")}
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     params = block_runs.plain(block_runs.run(folder))
@@ -37,7 +46,9 @@ def main():
     print(f"max_word_error_lsb = {abs(errors).max():.6g}")
     print(f"max_ratio_error_lsb = {sweep.max_ratio_error(blocks):.6g}")
 
-    measured = transistor_period.run(folder)
+    # the loops start from the thresholds of the block runs at 16 nA, because an operating point of
+    # the whole converter with its loops closed fell back to a transient one at ss_cold
+    measured = transistor_period.run(folder, start_levels(params, transistor_period.IIN))
     _, inner = converter.loops(blocks, COMPARED_INPUT)
     transistor = measured["input_period_s"]
     print(f"model_period_us = {inner.period_s * 1e6:.6g}")

@@ -13,7 +13,7 @@ from model.block_figures import (FigureError, capacitance, crossing_delay, gain,
                                  read_columns)
 from simulation.ngspice import ROOT, SimulationError
 
-MAX_STEP = 25e-9
+MAX_STEP = 50e-9
 IREF = 32e-9
 WORKERS = 2
 
@@ -140,7 +140,7 @@ class Blocks:
             params = {"start_i": vth_hi_i - margin, "start_r": vth_hi_r - margin, "start_state": 0}
         else:
             params = {"start_i": vth_lo + margin, "start_r": vth_lo + margin, "start_state": self.vdd}
-        # the step is held to 25 ns at the slow slopes, because a 1 nA crossing at ss_cold with the
+        # the step is held to 50 ns at the slow slopes, because a 1 nA crossing at ss_cold with the
         # schmitt decision stopped with 'timestep too small' at a 116 ns step
         params.update({"iin": IIN, "slope_current": current if rising else -current,
                        "tstop": tstop, "tmax": min(tstop / 1000, MAX_STEP)})

@@ -47,13 +47,20 @@ def figures(table, vdd):
             "input_period_spread_s": float(np.max(counted) - np.min(counted))}
 
 
-def run(folder):
-    """The loops deck at the corner that signoff sets, as a dict of its periods."""
+def run(folder, levels=None):
+    """The loops deck at the corner that signoff sets, as a dict of its periods.
+
+    levels holds vth_lo_v, vth_hi_r_v and vth_hi_i_v at 16 nA where the caller has them from its own
+    block runs; otherwise the loops_start deck finds them from an operating point.
+    """
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    start = block_decks.run("loops_start.sp", os.path.join(folder, "loops_start"), header, netlist,
-                            {"iin": IIN, "iref": IREF})
-    levels = block_decks.echoed(start.log, ["vth_lo_v", "vth_hi_r_v", "vth_hi_i_v"])
+    start_cpu = 0.0
+    if levels is None:
+        start = block_decks.run("loops_start.sp", os.path.join(folder, "loops_start"), header, netlist,
+                                {"iin": IIN, "iref": IREF})
+        levels = block_decks.echoed(start.log, ["vth_lo_v", "vth_hi_r_v", "vth_hi_i_v"])
+        start_cpu = start.cpu_s
     params = {"iin": IIN, "iref": IREF,
               "start_i": levels["vth_hi_i_v"] - START_MARGIN,
               "start_r": levels["vth_hi_r_v"] - START_MARGIN,
@@ -65,7 +72,7 @@ def run(folder):
     result.update(figures(table, vdd))
     result["netlist"] = {"core": "extracted" if block_decks.core_is_extracted(netlist) else "schematic",
                          "steer": "schematic", "bias": "schematic"}
-    result["cpu_s"] = {"loops_start": start.cpu_s, "loops": loops.cpu_s, "total": start.cpu_s + loops.cpu_s}
+    result["cpu_s"] = {"loops_start": start_cpu, "loops": loops.cpu_s, "total": start_cpu + loops.cpu_s}
     return result
 
 

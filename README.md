@@ -115,7 +115,10 @@ block parameters from this run). Run the same way in a copy with each planted co
 | tests/faults/steer_pcopy_narrow.patch, PMOS copy at half its width | max(0.5 I_R - i_I, 0) | 0 / 0 / 0 | 0.10 / 0.10 / 0.18 | 0.0 / 0.0 / 0.3 | 0.75 / 0.86 / 0.84 |
 
 (`tt` / `ss_cold` / `ff_hot`). The wide copy over-compensates: its top code is never returned, and
-it fails missing_codes (and model_ratio_error) at each corner. The narrow copy leaves the input
+it fails missing_codes (and model_ratio_error) at each corner. Its fault entry in the sign-off
+names row comp_linearity of the tripgen bench instead, which it fails by 30.1 to 30.6 % against 3 %
+at the three corners (`signoff sim ... tripgen` in a patched copy, extracted core), because that
+bench takes seconds where the model bench takes minutes. The narrow copy leaves the input
 period uncompensated from half scale up: every code is returned and DNL stays small, and only
 model_ratio_error (and the stretch row inl) catch it. Before DNL took only the edges found, the
 wide copy's DNL of 0.5 came from a placeholder edge half a step past the sweep. A copy at twice the
