@@ -215,9 +215,19 @@ layout/core.py draws the core from the kit's PCells and wires it itself. The com
 reference loop is the input loop's comparator mirrored about the core's axis. The two integrating
 capacitors are two 2 x 2 arrays of 24 x 24 um units side by side, with a ``vss`` column between them
 and a dummy ring around both. The ramp nets run on Metal4 under the arrays' ``vss`` plane and then
-straight down to the input gates. The decoupling sits below the NMOS rows, the upper thresholds at
-the ends and ``vth_lo`` in the middle. The core is clean in KLayout DRC and matches its schematic
-in netgen LVS, and every converter run simulates it from its Magic extraction with capacitance.
+straight down to the input gates. The decoupling sits in one row of four 60 um units below the NMOS
+rows, the upper thresholds at the ends and ``vth_lo`` in the middle. The core is clean in KLayout
+DRC and matches its schematic in netgen LVS, and every converter run simulates it from its Magic
+extraction with capacitance.
+
+Core area after the break-before-make select
+  The select's Schmitt trigger, NAND gates and inverters add 20 devices to each comparator's rows,
+  which widened the core from 272 to 406 um, while the smaller decoupling fits one row of units
+  instead of two and cut its height from 348 to 258 um. The core's bounding box went from 94,800 to
+  104,700 um2 (GDS of layout/core.py before and after). In the first placement the NMOS row grew to
+  129 um a comparator, because devices were pushed aside wherever a column met the upper row's
+  columns, and an order of the NMOS logic devices found by trying shuffled orders of the row in the
+  script's dry run brought it to 110 um.
 
 First-stage wiring of the drawn comparator
   The first extraction of the core put about 12 fF of wiring on each first-stage drain of the

@@ -36,30 +36,34 @@ results/ and gives every figure with its source. The core (comparator pair, both
 capacitors and the trip-point generator) is drawn by layout/core.py and simulated from its Magic
 extraction with capacitance. The steering cells and the bias stay schematic, with junction areas and
 estimated wire loads. The table below comes from one run of `.ci/run` on a clean clone of commit
-47761cf (`signoff run` on signoff/core.toml and signoff/maznanocount.toml, trim code 4), apart
-from the power row and the rows marked model, logic or flow, which come from the runs named under
-it. The comparator has changed since that run (break-before-make threshold select, Schmitt
-decision stage, smaller threshold decoupling). results/characterization.csv still holds the figures
-of the comparator bench of that time, which the datasheet generator no longer reads, so
-doc/datasheet.rst stays as it was generated before until `make characterize` and `make datasheet`
-run again. `signoff run` writes the full table of every row
-and corner to `build/signoff/maznanocount/spec/table.md` and `build/signoff/core/spec/table.md`.
+56a3de6 with an empty HOME (`signoff run` on signoff/core.toml and signoff/maznanocount.toml, trim
+code 5), with the comparator's break-before-make select and Schmitt decision and the threshold
+decoupling of 5.4, 5.4 and 10.8 pF. Every row of it is a figure of that run; the sign-off marks the
+transistor rows "met on the schematic" because the steering cells and the bias are not drawn yet.
+results/characterization.csv and doc/datasheet.rst predate this comparator and stand in
+`signoff/pending` until `make characterize` and `make datasheet` run again. `signoff run` writes
+the full table of every row and corner to `build/signoff/maznanocount/spec/table.md` and
+`build/signoff/core/spec/table.md`.
 
 | Figure | tt | ss_cold | ff_hot | Specification |
 |---|---|---|---|---|
-| code at 4 / 16 / 28 nA | 3 / 15 / 27 | 3 / 15 / 27 | 4 / 16 / 28 | within 1 LSB of 4 / 16 / 28 |
-| ratio_error_lsb at 4 / 16 / 28 nA | -0.007 / -0.072 / -0.046 | -0.018 / -0.064 / -0.046 | +0.132 / +0.084 / +0.076 | |
-| worst abs_error_lsb, 4 to 28 nA | 1 | 1 | 0.13 | at most 1 LSB |
-| t_r_us at 16 nA | 35.93 | 52.39 | 22.42 | |
-| least rate_sps, 4 to 28 nA | 422 | 289 | 672 | at least 225 S/s |
-| change of T_R from 4 to 28 nA (window bench) | 0.08 % | 0.20 % | 0.74 % | project row, at most 1 % |
-| ratio error of the free-running loops around the core, 16 nA | -0.082 | -0.068 | +0.069 | at most 1 LSB |
-| total power at 32 nA (analog + logic) | 1.076 uW (0.906 + 0.170) | | | at most 1.3 uW |
-| start-up time | 287 us | 317 us | 220 us | at most 1000 us |
-| ratio_error_lsb at 16 nA, 16 mismatch samples | -0.224 to +0.181 | | | word error at most 1 LSB |
-| model: largest DNL / INL, 0 to 32 nA | 0.10 / 0.10 | 0.00 / 0.00 | 0.11 / 0.08 | DNL at most 0.5 LSB, INL stretch 0.5 LSB |
+| code at 4 / 16 / 28 nA | 4 / 15 / 27 | 3 / 15 / 27 | 4 / 16 / 28 | within 1 LSB of 4 / 16 / 28 |
+| ratio_error_lsb at 4 / 16 / 28 nA | +0.012 / -0.042 / -0.038 | -0.028 / -0.099 / -0.065 | +0.222 / +0.251 / +0.042 | |
+| worst abs_error_lsb, 4 to 28 nA | 1 | 1 | 0.25 | at most 1 LSB |
+| t_r_us at 16 nA | 37.02 | 53.16 | 23.93 | |
+| least rate_sps, 4 to 28 nA | 409 | 285 | 633 | at least 225 S/s |
+| change of T_R from 4 to 28 nA (window bench) | 0.04 % | 0.07 % | 0.03 % | project row, at most 1 % |
+| ratio error of the free-running loops around the core, 16 nA | -0.044 | -0.096 | +0.255 | at most 1 LSB |
+| total power at 32 nA (analog + logic) | 1.135 uW (0.969 + 0.166) | | | at most 1.3 uW |
+| start-up time | 152 us | 216 us | 170 us | at most 1000 us |
+| ratio_error_lsb at 16 nA, 16 mismatch samples | -0.306 to +0.325 (0.167 sigma) | | | word error at most 1 LSB |
+| comparator: output edges at a 1 nA crossing / select overlap | 1 / 0 ns | 1 / 0 ns | 1 / 0 ns | project rows, exactly 1 / none |
+| comparator: charge a period / largest threshold step at the other's decision | 2.8 fC / 0.14 mV | 3.9 fC / 0.18 mV | 1.5 fC / 0.14 mV | project rows, at most 6 fC / 0.5 mV |
+| model: largest DNL / INL, 0 to 32 nA | 0.10 / 0.13 | 0.10 / 0.10 | 0.11 / 0.21 | DNL at most 0.5 LSB, INL stretch 0.5 LSB |
 | model: missing codes | 0 | 0 | 0 | none |
-| model: input period at 16 nA against transistors | -0.73 % | -0.27 % | -0.31 % | within 5 % |
+| model: largest ratio error over the sweep | 0.090 | 0.104 | 0.239 | project row, at most 0.5 LSB |
+| model: input period at 16 nA against transistors | -0.67 % | -0.25 % | -1.43 % | within 5 % |
+| model: yield within 1 LSB, 2000 draws | | | 99.4 % | project row, at least 99.7 % (pending) |
 | logic: failed checks / unknown outputs after reset | 0 / 0 | | | 0 / 0 |
 | flow: route violations / setup / hold slack | 0 / +749.4 ns / +0.129 ns | | | 0 / at least 0 / at least 0 |
 
@@ -68,13 +72,9 @@ and the planted layout fault (the input pair's well tied to `vdd`) fails LVS. Ev
 on a code edge, so an analog count a few hundredths below n reads n - 1 and gives an abs_error_lsb
 of exactly 1. ratio_error_lsb, taken before the floor, shows the margin.
 
-`make characterize` (results/characterization.csv, extracted core) ran the convert bench from 1 to
-31 nA at the three corners with the window, startup, block and power benches, and `make
-model-results` (results/model_figures.csv, results/logic_figures.csv) the model bench at each corner
-and the logic and flow benches. The model rows above are from that run. The logic, flow and power
-rows come from the logic, flow and power benches run again with `signoff sim` once the control's
-present flow settings (described under Conversion control) were in place, recorded in the same
-files.
+The core is 406 by 258 um (104,700 um2) as drawn by layout/core.py now, against 272 by 348 um
+(94,800 um2) before the break-before-make select: the select logic widened each comparator row,
+and the smaller decoupling fits in one row of units instead of two.
 
 ### Model
 
@@ -86,11 +86,12 @@ trim code. Jitter is an estimate, the comparator's input noise from `.noise` ove
 carried by every crossing into the later edges. The conversion counts the input upper turning
 points in 32 reference periods after both loops leave their upper turning points together, and a
 count of 32 or more is over range. The model bench (`model.bench`) takes every parameter from block
-runs on the extracted core at the same corner (benches/model/, `model.blocks`, about 70 CPU seconds),
-sweeps 0 to 32 nA in 0.1 nA steps, and compares the input period at 16 nA with a run of both loops on
-transistors (`model.transistor_period`, about 32 CPU seconds). Every figure it prints comes from the
-model, apart from transistor_period_us. The whole bench took about 110 CPU seconds a corner, and
-139 at `ff_hot` once it also draws the yield there.
+runs on the extracted core at the same corner (benches/model/, `model.blocks`, about 175 CPU seconds
+at typical on the present core), sweeps 0 to 32 nA in 0.1 nA steps, and compares the input period at
+16 nA with a run of both loops on transistors (`model.transistor_period`), which starts from the
+thresholds that the block runs found at 16 nA. Every figure it prints comes from the model, apart
+from transistor_period_us. The whole bench took about 240 CPU seconds a corner on the present core
+while other runs shared the machine (110 s on the core before the break-before-make select).
 
 The linearity figures (model/linearity.py) take only the code edges that the sweep finds. DNL is
 measured for each of the codes 1 to 30 whose two edges were both found, and INL for each transition
@@ -104,10 +105,13 @@ i_I / I_R| of the model's own periods over the sweep, before the floor (the conv
 ratio_error_lsb, analysis/edges.py); an input loop that never turns counts -32 i_I / I_R. The row
 model_ratio_error holds it to 0.5 LSB at every corner.
 
-`signoff sim signoff/maznanocount.toml model --corner tt,ss_cold,ff_hot -j 2` on this design gave,
-at `tt`, `ss_cold` and `ff_hot`: max_ratio_error_lsb 0.107, 0.072 and 0.172, full_scale_error_lsb
-0.1 at each, and DNL, INL, missing codes and period errors as in the table above (model figures,
-block parameters from this run). Run the same way in a copy with each planted compensation fault:
+`signoff sim signoff/maznanocount.toml model` on the present core gave, at `tt`, `ss_cold` and
+`ff_hot`: max_ratio_error_lsb 0.090, 0.104 and 0.239, full_scale_error_lsb 0.1 at each, DNL 0.103,
+0.10 and 0.106 LSB, no missing code, and the input period at 16 nA within 0.67, 0.25 and 1.43 % of
+the transistors (model figures, block parameters from these runs). The table below was run the same
+way, in a copy with each planted compensation fault, on the core before the break-before-make
+select. With the narrow copy on the present core the model gave max_ratio_error_lsb 0.93, 0.95 and
+1.14 at the three corners.
 
 | Fault, in a copy | R_c carries | missing_codes | dnl_lsb | full_scale_error_lsb | max_ratio_error_lsb |
 |---|---|---|---|---|---|
@@ -141,15 +145,14 @@ results/model_fullscale_check.txt holds the model's ratio errors at 28 and 31 nA
 convert bench under mismatch at `ff_hot` and `ss_cold` (results/mismatch_fullscale.txt, `make
 mismatch-fullscale`, 16 samples).
 
-Neither transistor record exists yet. The comparator bench now prints tau_i_us and tau_r_us, and
-`make comparator-mismatch` reads them from each sample's post log. Until it has run, the row
-model_yield fails in `signoff run`, and `make model-yield` stops. results/model_yield.txt is still
-the earlier run with 500 draws and a constant sigma of 0.042 us for each comparator's delay from a
-typical schematic run, at every corner: every draw at `tt` and `ss_cold` and 99 % at `ff_hot` kept
-every word of the sweep within 1 LSB. The 2000 draws of the bench give 99.0 % at `ff_hot` with that
-sigma on the recorded parameters, below the row's 99.7 %. In a copy of the tree given a record
-written by hand with that sigma, `signoff sim signoff/maznanocount.toml model --corner ff_hot`
-printed yield_pct 99 and failed the row, in 139 CPU seconds.
+The comparator record exists; the full-scale record does not yet. results/comparator_mismatch.csv
+(`make comparator-mismatch` on the present core, extracted) gives a delay-difference sigma of 0.075,
+0.133 and 0.058 us at `tt`, `ss_cold` and `ff_hot`. With it the model bench at `ff_hot` printed
+yield_pct 99.4 (`signoff sim signoff/maznanocount.toml model --corner ff_hot`, model with that
+corner's block parameters), below the row's 99.7 %, so row model_yield stands in
+`signoff/pending`. results/model_yield.txt is still the earlier run with 500 draws and a constant
+sigma of 0.042 us for each comparator's delay from a typical schematic run, because `make
+model-yield` needs the full-scale record too.
 
 ### Conversion control
 
@@ -210,26 +213,43 @@ so the budget cannot be met by the flow's settings.
 
 ### Open items and CPU time
 
-signoff/pending holds the control's power against its budget, the stretch row of 1 kS/s, one tool
-row and two CPU times. These are the project's own items, which no check of signoff judges, so the
-last `.ci/run` on a clean clone of commit dedd2ee ended in SIGNOFF PASS on both configurations (exit
-0, 221 tests passed, every row met apart from the stretch row of 1 kS/s, all four planted faults
-caught). It took 28.8 minutes and 162 CPU minutes on 8 cores, above the plan's 150 CPU minutes,
-which stands in signoff/pending. Its mismatch run gave ratio errors from -0.224 to +0.181 LSB at 16
-nA. One converter transient on the extracted core (the convert bench at 16 nA, typical, with the
-control cosimulated) took 273 and 286 CPU seconds in two runs of `signoff sim` timed with
-`/usr/bin/time` while other runs shared the machine, against a budget of 3 CPU minutes, so that item
-stays in `signoff/pending` too. The option `xtrtol=7` cut it to 167 to 188 CPU seconds but stopped 4
-of the 26 convert runs of a `.ci/run` with 'timestep too small', and was taken out (design notes).
-The schematic transient had taken 163 CPU seconds on an idle machine.
+The last `.ci/run`, on a clean clone of commit 56a3de6 with an empty HOME, exited 0 with 363 tests
+passed. signoff/core.toml ended in SIGNOFF PASS (DRC, LVS, `core_ratio_error` and the planted layout
+fault), and signoff/maznanocount.toml in SIGNOFF OPEN: 23 of its 25 rows were met and all five
+planted faults were caught, while `startup_internal_reference` (no on-chip reference yet) and
+`model_yield` (99.4 % against 99.7 %) stand in `signoff/pending`. The run took 46.9 minutes and
+272.9 CPU minutes on 8 cores (/usr/bin/time), far above the 150 CPU minutes that keep a 2-core
+machine inside CI's 120 minutes, so `ci_cpu` stands in `signoff/pending`. The 26 converter
+transients of the convert, mismatch and power rows are most of it: one transient at 16 nA, typical,
+took 406 CPU seconds beside 266 s for the signed-off core in the same load (`signoff sim -j 1`
+timed with /usr/bin/time while other runs shared the machine), because the select logic adds 40
+MOS devices and 24 % more time points. `xtrtol=3` cut it to 322 s but stopped three runs at 4 nA at
+the slow MOS corners, so it is not used (design notes). signoff/pending also holds the control's
+power against its budget, the stretch row of 1 kS/s, the tool row on schematic probes, the blocks
+still to be drawn or built, two comparator runs that failed at crossings of the ranges, and the
+recorded runs not yet made on this design.
 
-`make crossings` (results/crossings.txt) runs the convert bench at 4, 16 and 28 nA at the three
-corners and at six crossings of the MOS, passive, supply and temperature ranges
-(analysis/crossings.toml). The recorded table is from an earlier run at 16 and 28 nA, with the
-comparator bench of that time. There ratio_error_lsb lies between -0.315 (`ff` MOS, `wcs` passives,
-1.32 V, 0 C, 16 nA) and +0.294 (`ss` MOS, `bcs` passives, 1.08 V, 0 C, 16 nA), inside the 0.35 LSB
-budget of the delay residual. `make mismatch28` (results/mismatch28.txt) was run on the schematic
-core before the rhigh bias, and gave 0.169 LSB sigma at 28 nA with every word within 1 LSB.
+| Bench | Runs in CI | CPU time a run, present design |
+|---|---|---|
+| `convert` (and `power`, one converter transient) | 9 corner points, 16 mismatch samples, 1 | about 406 s at 16 nA, typical, in a loaded machine |
+| `startup` | two runs of 0.7 ms at each of 3 corners | about 350 s a corner at `ff_hot` in a loaded machine |
+| `model` | 3 corners, and 3 more for the narrow compensation fault | about 240 s a corner in a loaded machine |
+| `comparator` | 3 corners | about 90 s a corner |
+| `tripgen` | 3 corners, and 3 more for the wide compensation fault | about 3 s a corner |
+| `logic` | once, and once for each of the two logic faults | about 6 s |
+
+`make crossings` (results/crossings.txt) runs the convert bench at 4, 16 and 28 nA and the
+tripgen, steer and comparator benches at the three corners and at six crossings of the MOS,
+passive, supply and temperature ranges (analysis/crossings.toml). On the present core (extracted,
+trim code 5) ratio_error_lsb lies between -0.258 (`ff` MOS, `wcs` passives, 1.32 V, 0 C, 16 nA)
+and +0.284 (`ss` MOS, `bcs` passives, 1.08 V, 0 C, 16 nA), inside the 0.35 LSB budget of the delay
+residual, and every conversion returned its code within 1 LSB. 24 of the 27 convert runs of that
+record ran with `xtrtol=3`, which was then taken out (design notes), and the other three without it.
+The comparator bench gave exactly one output edge at each 1 nA crossing, no select overlap and at
+most 0.43 mV of threshold step at seven of the nine corners. At the two others it failed, and
+both stand in `signoff/pending`. `make mismatch28` (results/mismatch28.txt) was run on the
+schematic core before the rhigh bias, and gave 0.169 LSB sigma at 28 nA with every word within
+1 LSB.
 
 ## Tools
 
@@ -261,7 +281,7 @@ Longer runs, recorded rather than run in CI:
 | `make trim` | every trim code at 16 nA, typical, and writes benches/trim_code.inc |
 | `make overrange` | convert at 0, 100 nA and 1 uA, typical, into results/overrange.txt |
 | `make mismatch28` | convert at 28 nA, typical, 16 mismatch samples, into results/mismatch28.txt |
-| `make crossings` | convert at 4, 16 and 28 nA, and the tripgen, steer and comparator benches, at the three corners and the six crossings of analysis/crossings.toml, into results/crossings.txt, whose first line names the benches that ran on the extracted core |
+| `make crossings` | convert at 4, 16 and 28 nA, and the tripgen, steer and comparator benches, at the three corners and the six crossings of analysis/crossings.toml, into results/crossings.txt |
 | `make layout-png` | draws the core and renders doc/core_layout.png |
 | `make characterize` | convert from 1 to 31 nA, startup, window, tripgen, steer, comparator and power at the three corners, into results/characterization.csv |
 | `make model-results` | the model bench at each corner and the logic and flow benches, into results/model_figures.csv, results/logic_figures.csv, results/model_params_*.json and results/model_sweep_*.csv |
