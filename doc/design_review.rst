@@ -234,8 +234,8 @@ the ranges that no bench had run was added.
        under mismatch on the extracted core (``make comparator-mismatch``), and a recorded run of
        the convert bench with 16 mismatch samples at 28 and 31 nA at ``ff_hot`` and ``ss_cold``
        (``make mismatch-fullscale``) holds the model to the transistors.
-     - Row ``model_yield`` at ``ff_hot``. results/comparator_mismatch.csv and
-       results/mismatch_fullscale.txt.
+     - Row ``model_yield`` at ``ff_hot`` (99.4 % against 99.7 %, in ``signoff/pending``).
+       results/comparator_mismatch.csv and results/mismatch_fullscale.txt.
    * - 17
      - The comparator and tripgen benches ran the schematics, which lost their wire loads when the
        core was drawn, so they described a comparator about twice as fast as the drawn one.
@@ -273,8 +273,10 @@ the ranges that no bench had run was added.
      - CI took 147 of its 150 CPU minutes before the new blocks, and the startup deck's two 1.1 ms
        runs were its longest jobs.
      - medium
-     - The startup runs end at 0.7 ms unless their loops have not settled, and the convert deck
-       runs at ``xtrtol=3``.
+     - The startup runs end at 0.7 ms unless their loops have not settled. The converter
+       transient was not shortened: ``xtrtol=3`` stopped three runs at 4 nA, and the
+       break-before-make select made each transient about 1.5 times as long, so CI took 272.9 CPU
+       minutes, which stands in ``signoff/pending``.
      - The CPU time of ``.ci/run`` on a clean clone, recorded in the README.
    * - 26
      - At ``ss`` MOS, 1.08 V, 70 C with ``bcs`` passives, at 4 nA, the input comparator chattered
