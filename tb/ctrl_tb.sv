@@ -31,7 +31,7 @@ module ctrl_tb;
   int failures = 0, counter_misses = 0;
   int words = 0;
 
-  // The first SHOWN failures of the words and of the input counter are printed, each apart.
+  // first failures of words and counter, each apart
   task automatic fail(input string message);
     failures++;
     if (failures - counter_misses <= SHOWN)
@@ -293,18 +293,16 @@ module ctrl_tb;
         closest_lead = $time - input_rise;
     end
 
-  // The input edge counter's flip-flop outputs, MSB first. A netlist that keeps them as
-  // separate nets (escaped names after place and route) is given them as +define+COUNTER.
+  // input counter outputs, msb first. a routed netlist keeps them as escaped nets and passes
+  // them in as +define+COUNTER
 `ifndef COUNTER
 `define COUNTER dut.edges
 `endif
 
-  // The input edge counter is Gray-coded, so that exactly one of its bits moves on each
-  // counted cmp_i edge and a snapshot from the cmp_r domain reads the old or the new count,
-  // never a half-moved word. Every change of its flip-flop outputs (on the RTL and on the
-  // mapped netlist alike) is counted, and each cmp_i edge taken with rst_n high must have
-  // moved exactly one bit, once, by the next cmp_i edge or the end of the run. An edge that
-  // a reset interrupts is not judged, and an unknown bit fails its edge.
+  // one bit per counted cmp_i edge
+  // a snapshot from the cmp_r domain must never read a half-moved word, so each cmp_i edge with
+  // rst_n high must move exactly one bit, once, before the next edge or the end of the run. an
+  // edge cut by a reset is not judged, and an unknown bit fails its edge
   logic [7:0] counter_last;
   longint counter_edge = -1;
   int counter_moves = 0, counter_edges = 0;
