@@ -174,10 +174,14 @@ Comparator delay spread under mismatch
   +0.13 to +0.25 LSB before the rhigh bias and the extraction.
 
 Comparator bench found the bias tree at zero current
-  Started from an operating point, 1 of 16 mismatch samples of the comparator bench found the
-  thresholds near 0.18 V, and at ``ss_cold`` the DC sweep found them at 0 V. The bench now ramps the
-  supplies, measures after 500 us with a settling check, and holds the thresholds and the bias line
-  at their transient values for its DC sweeps.
+  Started from an operating point, 1 of 16 mismatch samples of the schematic comparator bench found
+  the thresholds near 0.18 V, and at ``ss_cold`` the DC sweep found them at 0 V, so that bench ramped
+  the supplies and measured after 500 us. The bench on the extracted core starts each of its three
+  runs from an operating point with the ramps and the input comparator's state set by ``.ic`` and
+  ``vth_hi_r`` guided to 0.45 V by a ``.nodeset``, which holds at the three corners and in 48
+  mismatch samples. At the crossing ``ff_wcs_cold`` both 1 nA runs still started in the zero-current
+  state, and at ``ss_cold_high`` the first run stopped with 'timestep too small' at the first upper
+  decision, so the bench should start its runs from a supply ramp (both in ``signoff/pending``).
 
 Threshold select made before it broke
   The first select gated ``xselect_hi_n`` from the current-starved node ``inverted`` and
