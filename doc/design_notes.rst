@@ -178,10 +178,13 @@ Comparator bench found the bias tree at zero current
   the thresholds near 0.18 V, and at ``ss_cold`` the DC sweep found them at 0 V, so that bench ramped
   the supplies and measured after 500 us. The bench on the extracted core starts each of its three
   runs from an operating point with the ramps and the input comparator's state set by ``.ic`` and
-  ``vth_hi_r`` guided to 0.45 V by a ``.nodeset``, which holds at the three corners and in 48
-  mismatch samples. At the crossing ``ff_wcs_cold`` both 1 nA runs still started in the zero-current
-  state, and at ``ss_cold_high`` the first run stopped with 'timestep too small' at the first upper
-  decision, so the bench should start its runs from a supply ramp (both in ``signoff/pending``).
+  ``vth_hi_r`` guided to 0.45 V by a ``.nodeset``, which holds at the three corners. In the 48
+  mismatch samples of ``make comparator-mismatch`` (tt_sample_1, ss_cold_sample_1 and five more) and
+  at the crossing ``ff_wcs_cold`` a 1 nA run still started in the zero-current state, at
+  ``ss_cold_high`` the first run stopped with 'timestep too small' at the first upper decision, and
+  in ff_hot_sample_2 the ramp went 14 mV past ``vth_lo`` in the 60 us of the run without an edge. The
+  bench should start its runs from a supply ramp and run its slow crossings longer (in
+  ``signoff/pending``).
 
 Threshold select made before it broke
   The first select gated ``xselect_hi_n`` from the current-starved node ``inverted`` and
