@@ -25,15 +25,15 @@ xstarve_n inverted stage vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0
 xlimit limited ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4x bias, caps the crowbar current
 xstarve_p inverted stage limited vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ small gate on stage
 * schmitt trigger, because the steering switch and the select kick inverted back by tens of millivolts
-* while the select changes over, and a plain inverter here gave three edges in 40 ns at a 1 na ramp
+* while the select changes over, and a plain inverter here gave three edges in 40 ns at a 1 nA ramp
 xdecision_n1 decision_low inverted vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long gate, inverted is slow and this limits the crowbar current
 xdecision_n2 decision inverted decision_low vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as xdecision_n1
-xdecision_nf vdd decision decision_low vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ equal to the stack, about a third of the supply of hysteresis
+xdecision_nf vdd decision decision_low vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ equal to the stack
 xdecision_p1 decision_high inverted vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice the nmos for a mid-rail trip point
 xdecision_p2 decision inverted decision_high vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xdecision_p1
 xdecision_pf vss decision decision_high vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to the stack
-xinverse_n inverse decision vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as xdecision_n
-xinverse_p inverse decision vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xdecision_p
+xinverse_n inverse decision vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as xdecision_n1
+xinverse_p inverse decision vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same as xdecision_p1
 
 * break-before-make select drive
 * each side is enabled through a nand that waits for the other side's last switch to open, so the
