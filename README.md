@@ -145,7 +145,11 @@ results/model_fullscale_check.txt holds the model's ratio errors at 28 and 31 nA
 convert bench under mismatch at `ff_hot` and `ss_cold` (results/mismatch_fullscale.txt, `make
 mismatch-fullscale`, 16 samples).
 
-The comparator record exists; the full-scale record does not yet. results/comparator_mismatch.csv
+Both records exist, the full-scale one at `ff_hot` only. results/mismatch_fullscale.txt (`make
+mismatch-fullscale MISMATCH_FULLSCALE_CORNERS=ff_hot`, extracted core, 16 samples) kept every word
+within 1 LSB, with ratio errors from -0.462 to +0.589 LSB (0.291 sigma) at 28 nA and from -0.613 to
++0.476 LSB (0.309 sigma) at 31 nA, so three sigma exceeds the 0.6 LSB that the accuracy budget
+leaves and stands in `signoff/pending`. results/comparator_mismatch.csv
 (`make comparator-mismatch` on the present core, extracted) gives a delay-difference sigma of 0.075,
 0.133 and 0.058 us at `tt`, `ss_cold` and `ff_hot`. With it the model bench at `ff_hot` printed
 yield_pct 99.4 (`signoff sim signoff/maznanocount.toml model --corner ff_hot`, model with that
