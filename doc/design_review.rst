@@ -235,7 +235,9 @@ the ranges that no bench had run was added.
        the convert bench with 16 mismatch samples at 28 and 31 nA at ``ff_hot`` and ``ss_cold``
        (``make mismatch-fullscale``) holds the model to the transistors.
      - Row ``model_yield`` at ``ff_hot`` (99.4 % against 99.7 %, in ``signoff/pending``).
-       results/comparator_mismatch.csv and results/mismatch_fullscale.txt.
+       results/comparator_mismatch.csv and results/mismatch_fullscale.txt, so far at ``ff_hot``
+       only: every word within 1 LSB, 0.29 and 0.31 LSB sigma at 28 and 31 nA, three sigma above
+       the 0.6 LSB budget and in ``signoff/pending``.
    * - 17
      - The comparator and tripgen benches ran the schematics, which lost their wire loads when the
        core was drawn, so they described a comparator about twice as fast as the drawn one.
