@@ -202,6 +202,17 @@ Threshold select made before it broke
   comparator's supply current from 256 to 219 nA. The decoupling, sized against the overlap, went
   from 8, 8 and 21.6 pF to 5.4, 5.4 and 10.8 pF (four 60 um units).
 
+Loop delay and the crossing residual after the new select
+  The break-before-make select took away the early feedback of the old select switch, which had
+  begun to close from the slow ``inverted`` node, and the loop delay on the extracted core rose to
+  1.62 us at typical and 2.36 us at ``ss_cold`` (comparator bench, 28 nA). With trim code 6 the
+  convert bench then gave +0.444 LSB at 16 nA at the crossing of ``ss`` MOS with ``bcs`` passives at
+  1.08 V and 0 C, above the 0.35 LSB budget. Most of the delay was the push-pull node ``stage``
+  slewing from one rail to the current-limited inverter's trip point with the load current of
+  28 nA. The push-pull stage now carries twice the load current, which cut the delay to 1.31 us at
+  typical and 1.22 us at that crossing, moved the trim to code 5, and brought the crossings within
+  -0.258 to +0.284 LSB, at 0.07 uW more.
+
 Chatter at the lower threshold with a slow ramp
   With ``ss`` MOS at 1.08 V and 70 C and ``bcs`` passives, at 4 nA, the input comparator gave 60
   rising edges in 61 us at its lower threshold. ``inverted`` rose only to 0.65 V, so neither switch
