@@ -211,7 +211,8 @@ Loop delay and the crossing residual after the new select
   slewing from one rail to the current-limited inverter's trip point with the load current of
   28 nA. The push-pull stage now carries twice the load current, which cut the delay to 1.31 us at
   typical and 1.22 us at that crossing, moved the trim to code 5, and brought the crossings within
-  -0.258 to +0.284 LSB, at 0.07 uW more.
+  -0.258 to +0.284 LSB. It costs about 0.07 uW by estimate (28 nA more in each comparator at
+  1.2 V), and the power bench of the last ``.ci/run`` gave 1.135 uW in all.
 
 Chatter at the lower threshold with a slow ramp
   With ``ss`` MOS at 1.08 V and 70 C and ``bcs`` passives, at 4 nA, the input comparator gave 60
