@@ -28,17 +28,17 @@ DECAP_PITCH = 70.0
 # comparator and tripgen nets share the local tracks, because their spans never overlap
 GLOBAL_TRACKS = ["vss", "vth_hi", "vdd", "vth_lo"]
 COMPARATOR_TRACKS = ["select", "drain_ramp", "ibias", "tail", "limited", "drain_threshold", "mirror", "stage",
-                     "inverted", "decision_low", "decision_high", "decision", "inverse", "enable_lo_bar", "nand_lo_stack", "out", "lo_off",
-                     "enable_hi_bar", "nand_hi_stack", "enable_hi", "hi_off"]
+                     "inverted", "decision_low", "decision_high", "decision", "inverse", "enable_lo_bar",
+                     "nand_lo_stack", "out", "lo_off", "enable_hi_bar", "nand_hi_stack", "enable_hi", "hi_off"]
 TRIPGEN_TRACKS = ["diff", "dgate", "sink", "foldc", "fold", "c1", "c2", "c4",
                   "trim0", "trim0b", "trim0x", "trim1", "trim1b", "trim1x", "trim2", "trim2b", "trim2x"]
 COMPARATOR_PORTS = {"inp": "ramp", "vth_hi": "vth_hi", "out": "cmp", "ibias": "ibias"}
 
 # placement, left to right, one list per well
-COMPARATOR_UPPER = [["xbias", "xtail", "xlimit", "xmirror", "xpull_up", "xstarve_p", "xdecision_p1", "xdecision_p2", "xdecision_pf",
-                     "xinverse_p",
-                     "xnand_lo_p1", "xnand_lo_p2", "xdrive_p", "xoff_lo_p", "xnand_hi_p1", "xnand_hi_p2",
-                     "xenable_hi_p", "xoff_hi_p", "xselect_hi_p", "xselect_lo_p"],
+COMPARATOR_UPPER = [["xbias", "xtail", "xlimit", "xmirror", "xpull_up", "xstarve_p", "xdecision_p1",
+                      "xdecision_p2", "xdecision_pf", "xinverse_p", "xnand_lo_p1", "xnand_lo_p2", "xdrive_p",
+                      "xoff_lo_p", "xnand_hi_p1", "xnand_hi_p2", "xenable_hi_p", "xoff_hi_p", "xselect_hi_p",
+                      "xselect_lo_p"],
                     ["xinput_threshold", "xinput_ramp"]]
 COMPARATOR_LOWER = ["xnand_lo_n1", "xnand_hi_n1", "xinverse_n", "xnand_lo_n2", "xnand_hi_n2", "xenable_hi_n",
                     "xoff_lo_n", "xdrive_n", "xoff_hi_n", "xdecision_n1", "xdecision_n2", "xdecision_nf",
