@@ -222,5 +222,6 @@ def test_blocks_without_signoff_fail(monkeypatch, tmp_path):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert blocks.main([str(tmp_path / "params.json")]) == 1
-    assert transistor_period.main([str(tmp_path / "result.json")]) == 1
+    with pytest.raises(KeyError):
+        transistor_period.run(str(tmp_path), {"vth_lo_v": 0.3, "vth_hi_r_v": 0.45, "vth_hi_i_v": 0.46})
     assert not (tmp_path / "params.json").exists()
