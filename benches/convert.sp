@@ -38,6 +38,10 @@ about [park_d valid_d ovf_d code4_d code3_d code2_d code1_d code0_d] [park_i val
 * clock-to-output of a small sg13g2 flip-flop
 .model ctrl d_cosim(simulation="$ROOT/build/cosim/ctrl_wrap.so" delay=0.3n)
 
+* a charge tolerance of 1 fC, ten times the configuration's, because the edges of the comparators'
+* femtofarad logic nodes took two thirds of the time points. it moved the ratio error by less than
+* 0.002 LSB at the nine locked points and at the 4 nA crossings of slow mos with bcs passives
+.option chgtol=1e-15
 .tran 10n 8m 0 200n
 
 .control

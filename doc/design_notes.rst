@@ -396,6 +396,17 @@ Converter transient CPU time
   corners (``ss_cold``, ``ss_bcs_cold``, ``ss_cold_high``) with 'timestep too small' 23 us after
   the supply ramp began, so the deck keeps ngspice's default.
 
+  The convert deck now sets a charge tolerance of 1e-15 C, ten times the configuration's. At
+  16 nA, typical, the run took 307 CPU seconds beside 450 s with 1e-16 C in the same load, and the
+  ratio error moved by less than 0.002 LSB at the nine locked points and at 4 nA at ``ss_bcs_cold``
+  and ``ss_cold_high``. With it, ``xtrtol`` of 2, 3, 5 and 7, ``gmin=1e-15`` and a 50 ns maximum step
+  were tried, and each setting stopped at least one of the runs at typical, 16 nA, and at 4 nA at
+  ``ss_cold`` and ``ff_hot`` with 'timestep too small'. At ``ss_cold`` with ``xtrtol=3`` the last
+  accepted step of 93 ns carried the reference comparator's ``inverted`` node from 0.40 to 0.62 V
+  through the Schmitt decision, 23 us after the supply ramp began, and no shorter step then
+  converged. The settle before reset stays at 300 us, because at ``ff_hot`` the thresholds are
+  still 0.6 mV from settled at 250 us (0.2 mV at 300 us).
+
 Start-up runs shortened
   The start-up deck ran twice to 1.1 ms, the longest jobs of CI. The loops now oscillate steadily by
   170 to 232 us at the three corners (startup bench, extracted core), so each run ends at 0.7 ms,

@@ -293,3 +293,55 @@ the ranges that no bench had run was added.
      - Row ``comparator_one_edge`` (a 1 nA ramp through each threshold, every corner). ``make
        crossings`` runs the comparator bench and the convert bench at 4, 16 and 28 nA at every
        crossing.
+
+Review of the break-before-make comparator as landed
+----------------------------------------------------
+
+The landed netlists, benches and records were read, the recorded mismatch runs regressed against
+each other, and one converter transient at typical profiled with ngspice's own statistics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - At ``ff_hot`` the ratio error at 28 and 31 nA follows the two comparators' delay difference
+       sample by sample (0.056 us sigma, -4.25 and -4.70 LSB/us, correlation -0.85 and -0.88), and
+       three sigma is 0.87 and 0.93 LSB against the 0.6 LSB that the budget leaves.
+     - high
+     - Size the devices that set the comparator's slew current and decision for matching, to a
+       delay-difference sigma of at most 0.025 us at ``ff_hot``. Not done yet, in
+       ``signoff/pending`` (``comparator_delay_matching``, ``mismatch_regression``).
+     - ``make comparator-mismatch`` and ``make mismatch-fullscale`` after the resize, and row
+       ``model_yield``.
+   * - 28
+     - One converter transient took 352 to 514 CPU seconds, two thirds of its time points on
+       comparator edges, so CI took 237 to 273 CPU minutes.
+     - high
+     - The convert deck sets a charge tolerance of 1e-15 C, which cut the transient at 16 nA,
+       typical, from 450 to 307 CPU seconds and moved the ratio error by less than 0.002 LSB at
+       the nine locked points and the 4 nA slow-MOS crossings. Every looser truncation setting
+       tried stopped a run with 'timestep too small', so the 3 CPU minute budget is not met
+       (``transient_cpu``, ``ci_cpu``).
+     - The CPU time of the convert bench at 16 nA, typical, and of a clean-clone ``.ci/run``.
+   * - 29
+     - The model's yield row reads results/comparator_mismatch.csv, which only a make target
+       writes, so a comparator at a quarter of its area would still print 99.4 %.
+     - medium
+     - The model bench runs short mismatch decks of the comparator pair and the steering cells
+       at its corner and takes both sigmas from them. Not done yet (``model_mismatch_sigmas``).
+     - A planted fault with the push-pull devices at a quarter of their area, which must fail
+       row ``model_yield``.
+   * - 30
+     - The comparator bench's 1 nA crossings cover 16 mV from a start 2 mV before the threshold,
+       less than the offset spread, and two crossings started from a failed operating point.
+     - medium
+     - Start every run from a supply ramp and start each slow crossing at least 25 mV before its
+       threshold. Not done yet (``comparator_bench_start``).
+     - ``make comparator-mismatch`` with one edge per crossing in every sample, and the two
+       crossings run again.

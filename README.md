@@ -228,14 +228,19 @@ transients of the convert, mismatch and power rows are most of it: one transient
 took 406 CPU seconds beside 266 s for the signed-off core in the same load (`signoff sim -j 1`
 timed with /usr/bin/time while other runs shared the machine), because the select logic adds 40
 MOS devices and 24 % more time points. `xtrtol=3` cut it to 322 s but stopped three runs at 4 nA at
-the slow MOS corners, so it is not used (design notes). signoff/pending also holds the control's
+the slow MOS corners, so it is not used (design notes). The convert deck now sets a charge
+tolerance of 1e-15 C, which took the same run from 450 to 307 CPU seconds in one load and moved
+the ratio error by less than 0.002 LSB at the nine locked points and the two 4 nA crossings of
+slow MOS with `bcs` passives. `.ci/run` has not been run on a clean clone since that change.
+Row `ratio_error` holds that ratio error within -0.5 and +0.5 LSB at every corner at 4, 16 and
+28 nA, from the runs of the word-error rows. signoff/pending also holds the control's
 power against its budget, the stretch row of 1 kS/s, the tool row on schematic probes, the blocks
 still to be drawn or built, two comparator runs that failed at crossings of the ranges, and the
 recorded runs not yet made on this design.
 
 | Bench | Runs in CI | CPU time a run, present design |
 |---|---|---|
-| `convert` (and `power`, one converter transient) | 9 corner points, 16 mismatch samples, 1 | about 406 s at 16 nA, typical, in a loaded machine |
+| `convert` (and `power`, one converter transient) | 9 corner points, 16 mismatch samples, 1 | 307 s at 16 nA, typical, and 263 s on average over the nine locked points (`signoff sim -j 1`, /usr/bin/time), with the deck's charge tolerance of 1e-15 C |
 | `startup` | two runs of 0.7 ms at each of 3 corners | about 350 s a corner at `ff_hot` in a loaded machine |
 | `model` | 3 corners, and 3 more for the narrow compensation fault | about 240 s a corner in a loaded machine |
 | `comparator` | 3 corners | about 90 s a corner |
@@ -304,7 +309,7 @@ with it, and a command bench runs its own decks through `$SIGNOFF_HEADER` and `$
 
 | Bench | Deck or command | Measures | Rows |
 |---|---|---|---|
-| `convert` | benches/convert.sp, post `python3 -m analysis.convert_figures` | one conversion after power-up with the control cosimulated: code, ideal code, word and ratio error, `timeout` (1 when the first word is the timeout's), periods, conversion rate and time, ramp extremes and tail headroom | word_error, word_error_typ, conversion_rate, mismatch, rate_1k (stretch) |
+| `convert` | benches/convert.sp, post `python3 -m analysis.convert_figures` | one conversion after power-up with the control cosimulated: code, ideal code, word and ratio error, `timeout` (1 when the first word is the timeout's), periods, conversion rate and time, ramp extremes and tail headroom | word_error, word_error_typ, ratio_error, conversion_rate, mismatch, rate_1k (stretch) |
 | `power` | `python3 -m analysis.power_bench` | the converter at 32 nA: analog power from the supply over the window, and the control's power from OpenSTA on the routed netlist with the activity of a gate-level run at the comparator rates of that window | power |
 | `startup` | benches/startup.sp, post `python3 -m analysis.startup_figures` | two runs from a supply ramp with both ramps starting at `vss` and at `vdd`, the later of the two loops to oscillate steadily in the worse run | startup, startup_internal_reference |
 | `window` | benches/window.sp, post `python3 -m analysis.window_figures` | both loops free-running with the input stepped from 4 to 28 nA, and the change of the reference period | window_t_r |
