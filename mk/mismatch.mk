@@ -55,3 +55,12 @@ mismatch-fullscale: all
 	  --samples $(MISMATCH_SAMPLES) > results/mismatch_fullscale.txt.new \
 	  || { rm -f results/mismatch_fullscale.txt.new; false; }
 	mv results/mismatch_fullscale.txt.new results/mismatch_fullscale.txt
+
+# the full-scale record regressed on the comparator record, sample by sample, from the records as
+# they stand; neither record is run again
+.PHONY: mismatch-regression
+
+mismatch-regression:
+	python3 -m model.mismatch_regression > results/mismatch_regression.txt.new \
+	  || { rm -f results/mismatch_regression.txt.new; false; }
+	mv results/mismatch_regression.txt.new results/mismatch_regression.txt
