@@ -316,9 +316,10 @@ each other, and one converter transient at typical profiled with ngspice's own s
      - high
      - Size the devices that set the comparator's slew current and decision for matching, to a
        delay-difference sigma of at most 0.025 us at ``ff_hot``. Not done yet, in
-       ``signoff/pending`` (``comparator_delay_matching``, ``mismatch_regression``).
-     - ``make comparator-mismatch`` and ``make mismatch-fullscale`` after the resize, and row
-       ``model_yield``.
+       ``signoff/pending`` (``comparator_delay_matching``).
+     - ``make mismatch-regression`` (results/mismatch_regression.txt: -4.25 and -4.70 LSB/us,
+       residual 0.160 and 0.152 LSB sigma at ``ff_hot``). ``make comparator-mismatch`` and ``make
+       mismatch-fullscale`` after the resize, and row ``model_yield``.
    * - 28
      - One converter transient took 352 to 514 CPU seconds, two thirds of its time points on
        comparator edges, so CI took 237 to 273 CPU minutes.

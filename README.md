@@ -296,6 +296,7 @@ Longer runs, recorded rather than run in CI:
 | `make model-results` | the model bench at each corner and the logic and flow benches, into results/model_figures.csv, results/logic_figures.csv, results/model_params_*.json and results/model_sweep_*.csv |
 | `make comparator-mismatch` | the comparator bench at the three corners, 16 mismatch samples, into results/comparator_mismatch.csv, from which the model takes its comparator delay sigma |
 | `make mismatch-fullscale` | convert at 28 and 31 nA at `ff_hot` and `ss_cold`, 16 mismatch samples, into results/mismatch_fullscale.txt |
+| `make mismatch-regression` | the full-scale record regressed on the comparator record, sample by sample, into results/mismatch_regression.txt (slope, correlation, residual sigma) |
 | `make model-yield` | the model over 2000 mismatch draws a corner, into results/model_yield.txt, and its ratio errors near full scale against results/mismatch_fullscale.txt, into results/model_fullscale_check.txt; needs both records above |
 | `make datasheet` | doc/datasheet.rst, doc/model_transfer.png and doc/ratio_error.png from results/ |
 | `make logic` | the logic bench by hand, into build/logic/bench; `make logic-case` reruns one case |
