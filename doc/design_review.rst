@@ -271,8 +271,9 @@ the ranges that no bench had run was added.
      - The datasheet generator names each figure's run and source and states the latency, the pin
        voltage, the over-range limit and the first conversion at low input from the records, the
        convert post reports a timeout conversion as such, and the tests need no build products.
-       doc/datasheet.rst itself predates the present comparator and stands in ``signoff/pending``
-       until ``make characterize`` and ``make datasheet`` run again.
+       doc/datasheet.rst itself predates the present comparator, carries the present pin level,
+       over range, latency and trim code by hand, and stands in ``signoff/pending`` until ``make
+       characterize`` and ``make datasheet`` run again.
      - The datasheet generator's inputs from ``make characterize``. pytest on a fresh clone.
    * - 24
      - CI took 147 of its 150 CPU minutes before the new blocks, and the startup deck's two 1.1 ms
