@@ -232,10 +232,11 @@ the slow MOS corners, so it is not used (design notes). The convert deck now set
 tolerance of 1e-15 C, which took the same run from 450 to 307 CPU seconds in one load and moved
 the ratio error by less than 0.002 LSB at the nine locked points and the two 4 nA crossings of
 slow MOS with `bcs` passives. `.ci/run` on a clean clone of commit a432ee2 with an empty HOME then
-exited 0 in 54.4 minutes and 231.1 CPU minutes, while other simulations shared the machine:
-SIGNOFF PASS on signoff/core.toml, and SIGNOFF OPEN on signoff/maznanocount.toml with 24 of its 26
-rows met (`model_yield` and `startup_internal_reference` stand in `signoff/pending`) and all five
-planted faults caught.
+exited 0 in 54.4 minutes and 231.1 CPU minutes, while other simulations shared the machine, and on a
+clean clone of commit e081766, with no other simulation started beside it, in 38.4 minutes and 207.1
+CPU minutes with 376 tests passed. Both ended in SIGNOFF PASS on signoff/core.toml, and SIGNOFF OPEN on
+signoff/maznanocount.toml with 24 of its 26 rows met (`model_yield` and `startup_internal_reference`
+stand in `signoff/pending`) and all five planted faults caught.
 Row `ratio_error` holds that ratio error within -0.5 and +0.5 LSB at every corner at 4, 16 and
 28 nA, from the runs of the word-error rows. signoff/pending also holds the control's
 power against its budget, the stretch row of 1 kS/s, the tool row on schematic probes, the blocks
